@@ -1,0 +1,181 @@
+lo_align decision at the two trim codes that bracket alignment
+.include cells/lo_path.spice
+.include cells/cal_core.spice
+.include benches/mixer_load.spice
+.include benches/sources.spice
+
+* Both LO paths and the calibration core on transistors; the bench plays the controller.
+* A first transient finds the phase per code and the codes that bracket alignment with cal_en
+* high; a second runs one detection at the upper code, one at the lower, then holds each
+* code for 3 ns with cal_en low so the selected one can be measured.
+
+.param f_out=49.5e9
+.param ref_code=10
+.param code1=10 code2=12 code3=10 code4=12
+.param switch1=8n switch2=30n switch3=31n cal_off=100n
+
+.func bit(code, k) {floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))}
+
+xterm lo_in_p lo_in_n vdd vss lo_term
+xbias ibias bias_ps bias_tri bias_buf ical vdd vss bias
+xref lo_in_p lo_in_n lo_ref_p lo_ref_n vss vss vss vss r0 r1 r2 r3 r4 cal_en
++ b0 b1 b2 b3 vdd bias_ps bias_tri bias_buf vdd vss lo_path
+xstr lo_in_p lo_in_n lo_str_p lo_str_n vss vss vss vss t0 t1 t2 t3 t4 vss
++ b0 b1 b2 b3 vdd bias_ps bias_tri bias_buf vdd vss lo_path
+xcal lo_ref_p lo_ref_n lo_str_p lo_str_n swap hold_a hold_b strobe cal_en dec ical vdd_cal vss cal_core
+xdec_load dec_rx dec vdd_dig vss sg13g2_buf_1
+
+* same wire loads as the top cell
+cw_in_p lo_in_p vss 20f
+cw_in_n lo_in_n vss 20f
+cw_ref_p lo_ref_p vss 10f
+cw_ref_n lo_ref_n vss 10f
+cw_str_p lo_str_p vss 10f
+cw_str_n lo_str_n vss 10f
+
+vvdd vdd 0 {vdd}
+vvdd_cal vdd_cal 0 {vdd}
+vvdd_dig vdd_dig 0 {vdd_dig}
+vvss vss 0 0
+
+xlo lo_in_p lo_in_n lo_source f_in={f_out/3}
+xib ibias vdd bias_source
+xload_ref lo_ref_p lo_ref_n mixer_load
+xload_str lo_str_p lo_str_n mixer_load
+.include benches/band_49g5.spice
+
+* reference trim
+xr0 r0 tie_source level={vdd_dig*bit(ref_code, 0)}
+xr1 r1 tie_source level={vdd_dig*bit(ref_code, 1)}
+xr2 r2 tie_source level={vdd_dig*bit(ref_code, 2)}
+xr3 r3 tie_source level={vdd_dig*bit(ref_code, 3)}
+xr4 r4 tie_source level={vdd_dig*bit(ref_code, 4)}
+
+* steered trim: code1 until switch1, then code2, code3 and code4
+.subckt trim_drive out k=0
+v1 a 0 pwl(0 {vdd_dig*bit(code1, k)} {switch1} {vdd_dig*bit(code1, k)}
++ {switch1+50p} {vdd_dig*bit(code2, k)} {switch2} {vdd_dig*bit(code2, k)}
++ {switch2+50p} {vdd_dig*bit(code3, k)} {switch3} {vdd_dig*bit(code3, k)}
++ {switch3+50p} {vdd_dig*bit(code4, k)})
+x1 out a vdd_dig vss sg13g2_buf_4
+.ends trim_drive
+xt0 t0 trim_drive k=0
+xt1 t1 trim_drive k=1
+xt2 t2 trim_drive k=2
+xt3 t3 trim_drive k=3
+xt4 t4 trim_drive k=4
+
+* calibration sequence, two bits from 8 ns, through kit buffers like the controller's
+vswap swap_in 0 pwl(0 0 16n 0 16.05n {vdd_dig} 26n {vdd_dig} 26.05n 0 34n 0 34.05n {vdd_dig} 44n {vdd_dig} 44.05n 0)
+vhold_a hold_a_in 0 pwl(0 0 12n 0 12.05n {vdd_dig} 16n {vdd_dig} 16.05n 0 30n 0 30.05n {vdd_dig} 34n {vdd_dig} 34.05n 0)
+vhold_b hold_b_in 0 pwl(0 0 20n 0 20.05n {vdd_dig} 24n {vdd_dig} 24.05n 0 38n 0 38.05n {vdd_dig} 42n {vdd_dig} 42.05n 0)
+vstrobe strobe_in 0 pwl(0 0 24n 0 24.05n {vdd_dig} 26n {vdd_dig} 26.05n 0 42n 0 42.05n {vdd_dig} 44n {vdd_dig} 44.05n 0)
+vcal_en cal_en_in 0 pwl(0 {vdd_dig} {cal_off} {vdd_dig} {cal_off+50p} 0)
+xswap swap swap_in vdd_dig vss sg13g2_buf_4
+xhold_a hold_a hold_a_in vdd_dig vss sg13g2_buf_4
+xhold_b hold_b hold_b_in vdd_dig vss sg13g2_buf_4
+xstrobe strobe strobe_in vdd_dig vss sg13g2_buf_4
+xcal_en cal_en cal_en_in vdd_dig vss sg13g2_buf_4
+
+.control
+* measures print to /dev/null, because signoff reads name = value lines as figures
+save v(lo_ref_p) v(lo_ref_n) v(lo_str_p) v(lo_str_n) v(dec)
+
+* phase per code around the reference code, cal_en high; 10 is ref_code above
+alterparam code1 = 10
+alterparam code2 = 12
+alterparam code3 = 12
+alterparam code4 = 12
+alterparam switch1 = 8n
+alterparam switch2 = 30n
+alterparam switch3 = 31n
+alterparam cal_off = 100n
+reset
+tran 0.5p 14n 0 0.5p
+let period = 1 / 49.5e9
+let ref_a = -1
+let str_a = -1
+let ref_b = -1
+let str_b = -1
+meas tran ref_a when v(lo_ref_p,lo_ref_n)=0 rise=last from=6n to=8n > /dev/null
+meas tran str_a when v(lo_str_p,lo_str_n)=0 rise=last from=6n to=8n > /dev/null
+meas tran ref_b when v(lo_ref_p,lo_ref_n)=0 rise=last from=12n to=14n > /dev/null
+meas tran str_b when v(lo_str_p,lo_str_n)=0 rise=last from=12n to=14n > /dev/null
+if ref_a lt 0 or str_a lt 0 or ref_b lt 0 or str_b lt 0
+  echo "error: an output did not cross zero in a measuring window"
+  quit 1
+end
+let lead_a = 360 * (ref_a - str_a) / period
+let lead_a = lead_a - 360 * floor((lead_a + 180) / 360)
+let lead_b = 360 * (ref_b - str_b) / period
+let lead_b = lead_b - 360 * floor((lead_b + 180) / 360)
+let per_code = (lead_a - lead_b) / 2
+if per_code lt 0.2
+  echo "error: phase per trim code $&per_code deg is too small or of the wrong sign"
+  quit 1
+end
+let code_lo = floor(10 + lead_a / per_code)
+if code_lo lt 0
+  let code_lo = 0
+end
+if code_lo gt 30
+  let code_lo = 30
+end
+let code_hi = code_lo + 1
+set per_code_value = "$&per_code"
+set lo_code = "$&code_lo"
+set hi_code = "$&code_hi"
+
+* detection at the upper code first, then the lower, then each held with cal_en low
+alterparam code1 = $hi_code
+alterparam code2 = $lo_code
+alterparam code3 = $hi_code
+alterparam code4 = $lo_code
+alterparam switch1 = 26n
+alterparam switch2 = 44n
+alterparam switch3 = 47n
+alterparam cal_off = 44n
+reset
+tran 0.5p 50n 0 0.5p
+let period = 1 / 49.5e9
+let dec_hi = -1
+let dec_lo = -1
+let ref_hi = -1
+let str_hi = -1
+let ref_lo = -1
+let str_lo = -1
+meas tran dec_hi find v(dec) at=25.9n > /dev/null
+meas tran dec_lo find v(dec) at=43.9n > /dev/null
+meas tran ref_hi when v(lo_ref_p,lo_ref_n)=0 rise=last from=46n to=47n > /dev/null
+meas tran str_hi when v(lo_str_p,lo_str_n)=0 rise=last from=46n to=47n > /dev/null
+meas tran ref_lo when v(lo_ref_p,lo_ref_n)=0 rise=last from=49n to=50n > /dev/null
+meas tran str_lo when v(lo_str_p,lo_str_n)=0 rise=last from=49n to=50n > /dev/null
+if dec_hi lt 0 or dec_lo lt 0 or ref_hi lt 0 or str_hi lt 0 or ref_lo lt 0 or str_lo lt 0
+  echo "error: a decision or a crossing was not measured"
+  quit 1
+end
+let lead_hi = 360 * (ref_hi - str_hi) / period
+let lead_hi = lead_hi - 360 * floor((lead_hi + 180) / 360)
+let lead_lo = 360 * (ref_lo - str_lo) / period
+let lead_lo = lead_lo - 360 * floor((lead_lo + 180) / 360)
+
+* dec high keeps the upper code
+let keep_hi = dec_hi gt 0.5
+let keep_lo = dec_lo gt 0.5
+let opposite_signs = keep_hi ne keep_lo
+if keep_hi
+  let error_deg = abs(lead_hi)
+  let chosen = $hi_code
+else
+  let error_deg = abs(lead_lo)
+  let chosen = $lo_code
+end
+echo "per_code_deg = $per_code_value"
+echo "code_lo = $lo_code"
+echo "lead_hi_deg = $&lead_hi"
+echo "lead_lo_deg = $&lead_lo"
+echo "chosen_code = $&chosen"
+echo "opposite_signs = $&opposite_signs"
+echo "error_deg = $&error_deg"
+.endc
+.end

@@ -1,0 +1,83 @@
+* cal_core: calibration core
+
+.subckt cal_core ref_p ref_n str_p str_n swap hold_a hold_b strobe cal_en dec ical vdd_cal vss
+
+* enable and complements
+* Minimum-size logic unless noted, since each gate below drives under 10 fF.
+xinv_en_b_n en_b cal_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinv_en_b_p en_b cal_en vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinv_en_n en en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinv_en_p en en_b vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinv_swap_b_n swap_b swap vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinv_swap_b_p swap_b swap vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* swap drive, both low while cal_en is low
+* 2u/1u gates drive the 26 fF of four swap switches in about 30 ps
+xnor_straight_na straight swap vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnor_straight_nb straight en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnor_straight_pa nor_straight_mid swap vdd_cal vdd_cal sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnor_straight_pb straight en_b nor_straight_mid vdd_cal sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnor_crossed_na crossed swap_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnor_crossed_nb crossed en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnor_crossed_pa nor_crossed_mid swap_b vdd_cal vdd_cal sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnor_crossed_pb crossed en_b nor_crossed_mid vdd_cal sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* hold drive
+* The dummy gate comes one inverter after the switch gate, so the dummy turns on only after the switch is off.
+xnand_track_a_na track_a_n hold_a nand_track_a_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnand_track_a_nb nand_track_a_mid en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnand_track_a_pa track_a_n hold_a vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnand_track_a_pb track_a_n en vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinv_track_a_n track_a track_a_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinv_track_a_p track_a track_a_n vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinv_dummy_a_n dummy_a track_a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinv_dummy_a_p dummy_a track_a vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnand_track_b_na track_b_n hold_b nand_track_b_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnand_track_b_nb nand_track_b_mid en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnand_track_b_pa track_b_n hold_b vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnand_track_b_pb track_b_n en vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinv_track_b_n track_b track_b_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinv_track_b_p track_b track_b_n vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinv_dummy_b_n dummy_b track_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinv_dummy_b_p dummy_b track_b vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* comparator strobe
+xnand_eval_na eval_b strobe nand_eval_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnand_eval_nb nand_eval_mid en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnand_eval_pa eval_b strobe vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnand_eval_pb eval_b en vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* reference current
+* The diode reaches ical through an nMOS switch, and a pull-up parks the mirror gates at vdd_cal while cal_en is low.
+* The mirror uses L = 0.13u to keep the gate line near 0.2 pF, which the 20 uA diode slews in a few ns after cal_en rises.
+xdiode tail_gate tail_gate vdd_cal vdd_cal sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 8u: under 0.1 V drop at 20 uA with its gate at vdd_cal at ss_cold
+xconnect tail_gate en ical vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+* 1u is enough to hold the parked line against leakage
+xpark tail_gate en vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* 0.3 V bias of the taps, swap and detector channels
+* three 20 uA units plus the replica's 5 uA into 4.6 kOhm, 0.36 V at tt since the short mirror runs above ratio
+* The whole chain down to the preamplifier gates charges from this node at start-up, so it gets 60 uA to settle within the 4 clocks before bit 1.
+xbias_source bias tail_gate vdd_cal vdd_cal sg13_lv_pmos w=6u l=0.13u ng=3 as=1.36p ad=1.36p ps=10u pd=10u
+xbias_load bias vss vss rppd w=1u l=17.5u
+* 96 fF against switching kicks from the swap
+xbias_decap bias vss cap_cmim w=8u l=8u
+
+* detector gate bias
+* a quarter unit, 5 uA, into the replica in cal_pd
+xgate_source gate_bias tail_gate vdd_cal vdd_cal sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Only common mode reaches this node, since the CR arms of the two sides meet here in antiphase.
+* 24 fF, small enough for the 5 uA to charge in a few ns
+xgate_decap gate_bias vss cap_cmim w=4u l=4u
+
+* signal chain
+xswap ref_p ref_n str_p str_n quad_p quad_n direct_p direct_n straight crossed bias vss cal_swap
+xquad quad_p quad_n direct_p direct_n lo_p lo_n rf_p rf_n gate_bias bias vss cal_quad
+xdetector lo_p lo_n rf_p rf_n if_p if_n gate_bias bias vss cal_pd
+xlowpass if_p if_n filtered_p filtered_n vss cal_lpf
+xpreamp filtered_p filtered_n amplified tail_gate vdd_cal vss cal_preamp
+xhold_a amplified track_a dummy_a held_a vss cal_hold
+xhold_b amplified track_b dummy_b held_b vss cal_hold
+xcomparator held_a held_b eval_b dec vdd_cal vss cal_comp
+.ends cal_core

@@ -1,0 +1,63 @@
+* Injection-locked frequency tripler
+.subckt ilft injp injn tp tn b0 b1 b2 b3 en bias bias_ps vdd vss ltank=50p cfix=5.6u cband=2.9u
+* tank
+xlp vdd tp tank_coil l={ltank} q=15 f0=46e9
+xln vdd tn tank_coil l={ltank} q=15 f0=46e9
+xcfp tp vss cap_cmim w={cfix} l={cfix}
+xcfn tn vss cap_cmim w={cfix} l={cfix}
+
+* cross-coupled core
+xq1 tp bp ecore vss npn13G2 Nx=2
+xq2 tn bn ecore vss npn13G2 Nx=2
+* base coupling of about 75 fF against the base capacitance, so the base sees part of the
+* tank swing only and Vbc stays low with the bases near vdd
+xccp tn bp cap_cmim w=7u l=7u
+xccn tp bn cap_cmim w=7u l=7u
+xrbp bias bp vss rppd w=1u l=2u
+xrbn bias bn vss rppd w=1u l=2u
+* The bases are AC-coupled, so the emitters ride on the drive envelope. A current-source
+* tail keeps the current from following the swing, which a resistor of the small drop left
+* under a 1.08 V supply could not.
+* 15 times the bias diode, 1.5 mA
+xmtc etc bias_ps vss vss sg13_lv_nmos w=30u l=0.26u ng=6 as=5.1p ad=5.1p ps=37u pd=37u
+xmec ecore en etc vss sg13_lv_nmos w=80u l=0.13u ng=16 as=13.6p ad=13.6p ps=98u pd=98u
+* trickle while disabled, about 30 uA
+xrkc ecore vss vss rppd w=1u l=20u
+
+* injection pair, driven hard by the last phase-shifter stage
+xq3 tp ip einj vss npn13G2 Nx=6
+xq4 tn in einj vss npn13G2 Nx=6
+xcip injp ip cap_cmim w=9u l=9u
+xcin injn in cap_cmim w=9u l=9u
+xrip bias ip vss rppd w=1u l=2u
+xrin bias in vss rppd w=1u l=2u
+* 60 times the bias diode, 6 mA, so the third harmonic of the injection is about 1.3 times
+* the core's fundamental
+xmti eti bias_ps vss vss sg13_lv_nmos w=120u l=0.26u ng=24 as=20.4p ad=20.4p ps=147u pd=147u
+xmei einj en eti vss sg13_lv_nmos w=120u l=0.13u ng=24 as=20.4p ad=20.4p ps=147u pd=147u
+xrki einj vss vss rppd w=1u l=20u
+
+* band capacitors
+* a switch between two MIMs, one from each tank side, so the switch resistance is shared
+* and both switch nodes sit at ground through 10 kohm
+xb0p tp y0p cap_cmim w={cband} l={cband} m=1
+xb0n tn y0n cap_cmim w={cband} l={cband} m=1
+xsb0 y0p b0 y0n vss sg13_lv_nmos w=18u l=0.13u ng=9 m=1 as=3.06p ad=3.06p ps=22.5u pd=22.5u
+xr0p y0p vss vss rppd w=0.5u l=20u
+xr0n y0n vss vss rppd w=0.5u l=20u
+xb1p tp y1p cap_cmim w={cband} l={cband} m=2
+xb1n tn y1n cap_cmim w={cband} l={cband} m=2
+xsb1 y1p b1 y1n vss sg13_lv_nmos w=18u l=0.13u ng=9 m=2 as=3.06p ad=3.06p ps=22.5u pd=22.5u
+xr1p y1p vss vss rppd w=0.5u l=20u
+xr1n y1n vss vss rppd w=0.5u l=20u
+xb2p tp y2p cap_cmim w={cband} l={cband} m=4
+xb2n tn y2n cap_cmim w={cband} l={cband} m=4
+xsb2 y2p b2 y2n vss sg13_lv_nmos w=18u l=0.13u ng=9 m=4 as=3.06p ad=3.06p ps=22.5u pd=22.5u
+xr2p y2p vss vss rppd w=0.5u l=20u
+xr2n y2n vss vss rppd w=0.5u l=20u
+xb3p tp y3p cap_cmim w={cband} l={cband} m=8
+xb3n tn y3n cap_cmim w={cband} l={cband} m=8
+xsb3 y3p b3 y3n vss sg13_lv_nmos w=18u l=0.13u ng=9 m=8 as=3.06p ad=3.06p ps=22.5u pd=22.5u
+xr3p y3p vss vss rppd w=0.5u l=20u
+xr3n y3n vss vss rppd w=0.5u l=20u
+.ends ilft

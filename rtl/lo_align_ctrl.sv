@@ -1,0 +1,157 @@
+// SAR controller for the steered LO path's trim. A rising edge of enable, or reset release with
+// enable high, raises cal_en, parks coarse_eff at 0 and, after 4 clocks of settling, resolves
+// trim[4:0] from the MSB in 9 clocks a bit: hold A with swap low, hold B with swap high, then a
+// strobe whose dec keeps (1) or clears (0) the bit. done rises 49 clocks after the start, the trim
+// is then held until reset and coarse_eff follows coarse. Enable low aborts a search and clears
+// cal_en, done and trim (trim reads 0) until enable rises again, and reset_n, enable and coarse
+// pass through two-flop synchronisers because the bench drives them asynchronously.
+module lo_align_ctrl (
+    input  logic       clk,
+    input  logic       reset_n,
+    input  logic       enable,
+    input  logic       dec,
+    input  logic [3:0] coarse,
+    output logic       swap,
+    output logic       hold_a,
+    output logic       hold_b,
+    output logic       strobe,
+    output logic       cal_en,
+    output logic       done,
+    output logic [4:0] trim,
+    output logic [3:0] coarse_eff
+);
+
+    localparam int SettleClocks = 4;
+    localparam int BitClocks = 9;
+
+    typedef enum logic [1:0] {
+        Idle,
+        Settle,
+        Search,
+        Held
+    } state_t;
+
+    // Reset synchroniser
+    logic [1:0] reset_sync;
+    logic       rst_n;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) reset_sync <= '0;
+        else          reset_sync <= {reset_sync[0], 1'b1};
+
+    assign rst_n = reset_sync[1];
+
+    // Input synchronisers
+    // These clear on the raw reset_n, so they sample enable while the reset synchroniser is
+    // still releasing. A release caught late only delays them by a clock.
+    logic [4:0] input_meta, input_sync;
+    logic       enable_sync;
+    logic [3:0] coarse_sync;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            input_meta <= '0;
+            input_sync <= '0;
+        end else begin
+            input_meta <= {enable, coarse};
+            input_sync <= input_meta;
+        end
+
+    assign {enable_sync, coarse_sync} = input_sync;
+
+    // Sequencer
+    state_t     state, state_next;
+    logic [3:0] count, count_next;
+    logic [2:0] bit_index, bit_index_next;
+    logic [4:0] trim_next;
+    logic       enable_last;
+    logic [3:0] coarse_last;
+
+    always_comb begin
+        state_next     = state;
+        count_next     = count + 4'd1;
+        bit_index_next = bit_index;
+        trim_next      = trim;
+
+        if (!enable_sync) begin
+            state_next = Idle;
+            count_next = '0;
+            trim_next  = '0;
+        end else if (!enable_last) begin
+            state_next     = Settle;
+            count_next     = '0;
+            bit_index_next = 3'd4;
+            trim_next      = 5'b10000;
+        end else begin
+            case (state)
+                Idle: count_next = '0;
+
+                Settle:
+                    if (count == 4'(SettleClocks - 1)) begin
+                        state_next = Search;
+                        count_next = '0;
+                    end
+
+                Search:
+                    if (count == 4'(BitClocks - 1)) begin
+                        count_next           = '0;
+                        trim_next[bit_index] = dec;
+                        if (bit_index == 3'd0) begin
+                            state_next = Held;
+                        end else begin
+                            bit_index_next                = bit_index - 3'd1;
+                            trim_next[bit_index - 3'd1] = 1'b1;
+                        end
+                    end
+
+                Held: count_next = '0;
+            endcase
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            state       <= Idle;
+            count       <= '0;
+            bit_index   <= '0;
+            enable_last <= 1'b0;
+            coarse_last <= '0;
+        end else begin
+            state       <= state_next;
+            count       <= count_next;
+            bit_index   <= bit_index_next;
+            enable_last <= enable_sync;
+            coarse_last <= coarse_sync;
+        end
+
+    // Registered outputs
+    // Every output comes straight from a flop, so the trim bank and the holds never see a
+    // decoding glitch between clock edges.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            swap       <= 1'b0;
+            hold_a     <= 1'b0;
+            hold_b     <= 1'b0;
+            strobe     <= 1'b0;
+            cal_en     <= 1'b0;
+            done       <= 1'b0;
+            trim       <= '0;
+            coarse_eff <= '0;
+        end else begin
+            swap   <= state_next == Search && count_next >= 4'd4;
+            hold_a <= state_next == Search && (count_next == 4'd2 || count_next == 4'd3);
+            hold_b <= state_next == Search && (count_next == 4'd6 || count_next == 4'd7);
+            strobe <= state_next == Search && count_next == 4'd8;
+            cal_en <= state_next == Settle || state_next == Search;
+            done   <= state_next == Held;
+            trim   <= trim_next;
+
+            // coarse is a bus, so it is taken only when two samples in a row agree, to avoid
+            // steering for a clock on a code torn by the synchroniser.
+            if (state_next != Held)
+                coarse_eff <= '0;
+            else if (coarse_sync == coarse_last)
+                coarse_eff <= coarse_sync;
+        end
+
+endmodule

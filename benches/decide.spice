@@ -4,6 +4,10 @@ lo_align decision at the two trim codes that bracket alignment
 .include benches/mixer_load.spice
 .include benches/sources.spice
 
+* A 1 ps step cap and reltol of 1e-3 halve the run time of these long RF transients; both
+* paths share every time step, so their phase difference is not affected.
+.option reltol=1e-3
+
 * Both LO paths and the calibration core on transistors; the bench plays the controller.
 * A first transient finds the phase per code and the codes that bracket alignment with cal_en
 * high; a second runs one detection at the upper code, one at the lower, then holds each
@@ -52,18 +56,18 @@ xr3 r3 tie_source level={vdd_dig*bit(ref_code, 3)}
 xr4 r4 tie_source level={vdd_dig*bit(ref_code, 4)}
 
 * steered trim: code1 until switch1, then code2, code3 and code4
-.subckt trim_drive out k=0
+.subckt trim_drive out vdd_dig vss k=0
 v1 a 0 pwl(0 {vdd_dig*bit(code1, k)} {switch1} {vdd_dig*bit(code1, k)}
 + {switch1+50p} {vdd_dig*bit(code2, k)} {switch2} {vdd_dig*bit(code2, k)}
 + {switch2+50p} {vdd_dig*bit(code3, k)} {switch3} {vdd_dig*bit(code3, k)}
 + {switch3+50p} {vdd_dig*bit(code4, k)})
 x1 out a vdd_dig vss sg13g2_buf_4
 .ends trim_drive
-xt0 t0 trim_drive k=0
-xt1 t1 trim_drive k=1
-xt2 t2 trim_drive k=2
-xt3 t3 trim_drive k=3
-xt4 t4 trim_drive k=4
+xt0 t0 vdd_dig vss trim_drive k=0
+xt1 t1 vdd_dig vss trim_drive k=1
+xt2 t2 vdd_dig vss trim_drive k=2
+xt3 t3 vdd_dig vss trim_drive k=3
+xt4 t4 vdd_dig vss trim_drive k=4
 
 * calibration sequence, two bits from 8 ns, through kit buffers like the controller's
 vswap swap_in 0 pwl(0 0 16n 0 16.05n {vdd_dig} 26n {vdd_dig} 26.05n 0 34n 0 34.05n {vdd_dig} 44n {vdd_dig} 44.05n 0)
@@ -91,16 +95,18 @@ alterparam switch2 = 30n
 alterparam switch3 = 31n
 alterparam cal_off = 100n
 reset
-tran 0.5p 14n 0 0.5p
+tran 1p 14n 0 1p
+let ref_diff = v(lo_ref_p) - v(lo_ref_n)
+let str_diff = v(lo_str_p) - v(lo_str_n)
 let period = 1 / 49.5e9
 let ref_a = -1
 let str_a = -1
 let ref_b = -1
 let str_b = -1
-meas tran ref_a when v(lo_ref_p,lo_ref_n)=0 rise=last from=6n to=8n > /dev/null
-meas tran str_a when v(lo_str_p,lo_str_n)=0 rise=last from=6n to=8n > /dev/null
-meas tran ref_b when v(lo_ref_p,lo_ref_n)=0 rise=last from=12n to=14n > /dev/null
-meas tran str_b when v(lo_str_p,lo_str_n)=0 rise=last from=12n to=14n > /dev/null
+meas tran ref_a when ref_diff=0 rise=last from=6n to=8n > /dev/null
+meas tran str_a when str_diff=0 rise=last from=6n to=8n > /dev/null
+meas tran ref_b when ref_diff=0 rise=last from=12n to=14n > /dev/null
+meas tran str_b when str_diff=0 rise=last from=12n to=14n > /dev/null
 if ref_a lt 0 or str_a lt 0 or ref_b lt 0 or str_b lt 0
   echo "error: an output did not cross zero in a measuring window"
   quit 1
@@ -136,7 +142,9 @@ alterparam switch2 = 44n
 alterparam switch3 = 47n
 alterparam cal_off = 44n
 reset
-tran 0.5p 50n 0 0.5p
+tran 1p 50n 0 1p
+let ref_diff = v(lo_ref_p) - v(lo_ref_n)
+let str_diff = v(lo_str_p) - v(lo_str_n)
 let period = 1 / 49.5e9
 let dec_hi = -1
 let dec_lo = -1
@@ -146,10 +154,10 @@ let ref_lo = -1
 let str_lo = -1
 meas tran dec_hi find v(dec) at=25.9n > /dev/null
 meas tran dec_lo find v(dec) at=43.9n > /dev/null
-meas tran ref_hi when v(lo_ref_p,lo_ref_n)=0 rise=last from=46n to=47n > /dev/null
-meas tran str_hi when v(lo_str_p,lo_str_n)=0 rise=last from=46n to=47n > /dev/null
-meas tran ref_lo when v(lo_ref_p,lo_ref_n)=0 rise=last from=49n to=50n > /dev/null
-meas tran str_lo when v(lo_str_p,lo_str_n)=0 rise=last from=49n to=50n > /dev/null
+meas tran ref_hi when ref_diff=0 rise=last from=46n to=47n > /dev/null
+meas tran str_hi when str_diff=0 rise=last from=46n to=47n > /dev/null
+meas tran ref_lo when ref_diff=0 rise=last from=49n to=50n > /dev/null
+meas tran str_lo when str_diff=0 rise=last from=49n to=50n > /dev/null
 if dec_hi lt 0 or dec_lo lt 0 or ref_hi lt 0 or str_hi lt 0 or ref_lo lt 0 or str_lo lt 0
   echo "error: a decision or a crossing was not measured"
   quit 1

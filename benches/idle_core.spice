@@ -26,9 +26,9 @@ xdut ref_p ref_n str_p str_n swap hold_a hold_b strobe cal_en dec ical vdd_cal 0
 .control
 save i(vcal) v(dec)
 tran 10p 60n 0 100p
-meas tran on_current avg i(vcal) from=8n to=10n
-meas tran off_current avg i(vcal) from=40n to=60n
-meas tran dec_level find v(dec) at=60n
+meas tran on_current avg i(vcal) from=8n to=10n > /dev/null
+meas tran off_current avg i(vcal) from=40n to=60n > /dev/null
+meas tran dec_level find v(dec) at=60n > /dev/null
 let cal_ua = abs(off_current)*1e6
 let on_ma = abs(on_current)*1e3
 echo "cal_ua = $&cal_ua"

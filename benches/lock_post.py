@@ -62,6 +62,7 @@ def read_waveforms(path):
 
 def main(folder):
     drift = start = mismatch = 0.0
+    smallest = math.inf
     shift = None
     for name, frequency in FREQUENCIES.items():
         path = os.path.join(folder, name)
@@ -74,6 +75,7 @@ def main(folder):
         drift = max(drift, ref[0], steer[0])
         start = max(start, ref[1], steer[1])
         mismatch = max(mismatch, abs(20 * math.log10(ref[3] / steer[3])))
+        smallest = min(smallest, ref[3], steer[3])
         print(f"lock_post: {frequency / 1e9:g} GHz reference drift {ref[0]:.2f} deg, start {ref[1] * 1e9:.2f} ns,"
               f" amplitude {ref[3]:.3f} V; steered drift {steer[0]:.2f} deg, start {steer[1] * 1e9:.2f} ns,"
               f" amplitude {steer[3]:.3f} V")
@@ -85,6 +87,7 @@ def main(folder):
     print(f"start_ns = {start * 1e9:.3f}")
     print(f"amplitude_mismatch_db = {mismatch:.3f}")
     print(f"coarse_shift_deg = {shift:.3f}")
+    print(f"min_amplitude_v = {smallest:.4f}")
     return 0
 
 

@@ -21,9 +21,9 @@ save v(out_p) v(out_n)
 ac dec 50 1e6 1e11
 let h = abs(v(out_p) - v(out_n))
 let h0 = h[0]
-meas ac f3db when h=h0/sqrt(2) fall=1
-meas ac h_low find h at=85.5e9
-meas ac h_high find h at=99e9
+meas ac f3db when h=h0/sqrt(2) fall=1 > /dev/null
+meas ac h_low find h at=85.5e9 > /dev/null
+meas ac h_high find h at=99e9 > /dev/null
 let rejection = -20*log10((h_low + h_high + abs(h_low - h_high))/2/h0)
 let f3db_mhz = f3db/1e6
 echo "f3db_mhz = $&f3db_mhz"
@@ -32,8 +32,8 @@ echo "rejection_db = $&rejection"
 * settling: error 8 ns after the step (4 clocks), against the level at 40 ns
 tran 2p 41n 0 10p
 let out_diff = v(out_p) - v(out_n)
-meas tran v_settle find out_diff at=9n
-meas tran v_final find out_diff at=40n
+meas tran v_settle find out_diff at=9n > /dev/null
+meas tran v_final find out_diff at=40n > /dev/null
 let settle_error = abs(v_settle - v_final)/abs(v_final)
 echo "settle_error = $&settle_error"
 .endc

@@ -6,13 +6,13 @@ Calibration core offset after port swapping
 * dc: a copy of the preamplifier gives the edges of its linear range.
 * run 1: two bits of the controller's sequence, bit 1 at equal phase and bit 2 with the steered
 * stand-in lagging by step_deg, so the slope comes from the same sample.
-* run 2: LO off, hold A kept, and the bias current ramping by +/-12%, which moves the preamplifier
+* run 2: LO off, hold A kept, and the bias current ramping by +/-8%, which moves the preamplifier
 * output; hold B samples it and the comparator is strobed every clock. The held difference where dec
 * falls from 1 to 0 is the comparator's threshold.
 
-.param freq=49.5e9 amp=0.22 step_deg=4 search=0
+.param freq=49.5e9 amp=0.11 step_deg=4 search=0
 .param clock=2n edge=50p bit1=12n bit=18n
-.param ramp_start=31.5n ramp_stop=151.5n ramp_span=0.12
+.param ramp_start=31.5n ramp_stop=111.5n ramp_span=0.08
 
 * run 2 timing: hold A tracks 26 to 30 ns; from 32 ns, every 2 ns, hold B tracks for 0.9 ns and the
 * strobe follows 1 ns later, so both holds are open at each decision as in the controller's sequence
@@ -25,6 +25,7 @@ Calibration core offset after port swapping
 .param strobe_period={search ? 2n : bit}
 
 * LO buffer stand-ins, 75 Ohm resistive load of a CML output at vdd - 0.3 V
+* amp = 0.11 gives 0.3 V p-p differential at the ports, the least the core must work from
 * The steered phase steps by -step_deg over 50 ps at the start of bit 2 (more delay, so it lags).
 vphase_step phase_step 0 pwl(0 0 {bit1+bit} 0 {bit1+bit+50p} 1)
 bref_p lo_ref_p 0 v = vdd - 0.3 + amp*(1-search)*sin(2*pi*freq*time)
@@ -95,13 +96,13 @@ set out_high = "$&out_high"
 * run 1: two bits, the holds read at the rising strobe edge of each bit, where the comparator decides
 tran 0.2p 48.2n 0 1p
 let lo_diff = v(ref_p) - v(ref_n)
-meas tran lo_swing pp lo_diff from=10n to=12n
-meas tran a1 find v(xdut.held_a) at=27.98n
-meas tran b1 find v(xdut.held_b) at=27.98n
-meas tran dec1 find v(dec) at=30n
-meas tran a2 find v(xdut.held_a) at=45.98n
-meas tran b2 find v(xdut.held_b) at=45.98n
-meas tran dec2 find v(dec) at=48n
+meas tran lo_swing pp lo_diff from=10n to=12n > /dev/null
+meas tran a1 find v(xdut.held_a) at=27.98n > /dev/null
+meas tran b1 find v(xdut.held_b) at=27.98n > /dev/null
+meas tran dec1 find v(dec) at=30n > /dev/null
+meas tran a2 find v(xdut.held_a) at=45.98n > /dev/null
+meas tran b2 find v(xdut.held_b) at=45.98n > /dev/null
+meas tran dec2 find v(dec) at=48n > /dev/null
 let diff1 = a1 - b1
 let diff2 = a2 - b2
 * volts per degree, positive when the lagging steered stand-in pulls A below B
@@ -125,21 +126,21 @@ set lo_swing = "$&lo_swing"
 * run 2: strobe search, no LO; threshold where dec falls from 1 to 0
 alterparam search = 1
 reset
-tran 2p 152n 0 20p
+tran 2p 112n 0 20p
 let threshold = 1
 let found = 0
 let k = 1
-while k < 59
+while k < 39
   let t_before = 33e-9 + 2e-9*(k-1) - 20e-12
   let t_now = 33e-9 + 2e-9*k - 20e-12
   let t_dec_before = t_before + 0.95e-9
   let t_dec_now = t_now + 0.95e-9
-  meas tran a_before find v(xdut.held_a) at=$&t_before
-  meas tran b_before find v(xdut.held_b) at=$&t_before
-  meas tran a_now find v(xdut.held_a) at=$&t_now
-  meas tran b_now find v(xdut.held_b) at=$&t_now
-  meas tran dec_before find v(dec) at=$&t_dec_before
-  meas tran dec_now find v(dec) at=$&t_dec_now
+  meas tran a_before find v(xdut.held_a) at=$&t_before > /dev/null
+  meas tran b_before find v(xdut.held_b) at=$&t_before > /dev/null
+  meas tran a_now find v(xdut.held_a) at=$&t_now > /dev/null
+  meas tran b_now find v(xdut.held_b) at=$&t_now > /dev/null
+  meas tran dec_before find v(dec) at=$&t_dec_before > /dev/null
+  meas tran dec_now find v(dec) at=$&t_dec_now > /dev/null
   if found = 0
     if dec_before > 0.5
       if dec_now < 0.5

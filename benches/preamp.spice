@@ -26,7 +26,7 @@ echo "out_v = $&out_level"
 ac dec 20 1e6 1e10
 let mag = abs(v(out))
 let gain = mag[0]
-meas ac bw_hz when mag=gain/sqrt(2) fall=1
+meas ac bw_hz when mag=gain/sqrt(2) fall=1 > /dev/null
 let bw_mhz = bw_hz/1e6
 echo "gain = $&gain"
 echo "bw_mhz = $&bw_mhz"

@@ -1,6 +1,6 @@
 * Injection-locked frequency tripler
-.subckt ilft injp injn tp tn b0 b1 b2 b3 en bias bias_ps vdd vss ltank=50p cfix=5.6u cband=2.9u
-* tank
+.subckt ilft injp injn tp tn b0 b1 b2 b3 en bias bias_ps vdd vss ltank=50p cfix=3.5u cband=3.05u
+* tank, band 0 free-running near 51.5 GHz at tt
 xlp vdd tp tank_coil l={ltank} q=15 f0=46e9
 xln vdd tn tank_coil l={ltank} q=15 f0=46e9
 xcfp tp vss cap_cmim w={cfix} l={cfix}
@@ -9,31 +9,32 @@ xcfn tn vss cap_cmim w={cfix} l={cfix}
 * cross-coupled core
 xq1 tp bp ecore vss npn13G2 Nx=2
 xq2 tn bn ecore vss npn13G2 Nx=2
-* base coupling of about 75 fF against the base capacitance, so the base sees part of the
+* base coupling of about 150 fF against the base capacitance, so the base sees part of the
 * tank swing only and Vbc stays low with the bases near vdd
-xccp tn bp cap_cmim w=7u l=7u
-xccn tp bn cap_cmim w=7u l=7u
+xccp tn bp cap_cmim w=10u l=10u
+xccn tp bn cap_cmim w=10u l=10u
 xrbp bias bp vss rppd w=1u l=2u
 xrbn bias bn vss rppd w=1u l=2u
 * The bases are AC-coupled, so the emitters ride on the drive envelope. A current-source
 * tail keeps the current from following the swing, which a resistor of the small drop left
 * under a 1.08 V supply could not.
-* 15 times the bias diode, 1.5 mA
-xmtc etc bias_ps vss vss sg13_lv_nmos w=30u l=0.26u ng=6 as=5.1p ad=5.1p ps=37u pd=37u
+* 2.5 mA. At 1.5 mA the core did not start on its own, and the tank only filtered the
+* injected third harmonic. At 4 mA it no longer locked at coarse 15 at tt.
+xmtc etc bias_ps vss vss sg13_lv_nmos w=100u l=0.26u ng=50 as=17p ad=17p ps=117u pd=117u
 xmec ecore en etc vss sg13_lv_nmos w=80u l=0.13u ng=16 as=13.6p ad=13.6p ps=98u pd=98u
 * trickle while disabled, about 30 uA
 xrkc ecore vss vss rppd w=1u l=20u
 
 * injection pair, driven hard by the last phase-shifter stage
-xq3 tp ip einj vss npn13G2 Nx=6
-xq4 tn in einj vss npn13G2 Nx=6
-xcip injp ip cap_cmim w=9u l=9u
-xcin injn in cap_cmim w=9u l=9u
+xq3 tp ip einj vss npn13G2 Nx=4
+xq4 tn in einj vss npn13G2 Nx=4
+* about 300 fF, so most of the stage swing reaches the bases at coarse 15
+xcip injp ip cap_cmim w=14u l=14u
+xcin injn in cap_cmim w=14u l=14u
 xrip bias ip vss rppd w=1u l=2u
 xrin bias in vss rppd w=1u l=2u
-* 60 times the bias diode, 6 mA, so the third harmonic of the injection is about 1.3 times
-* the core's fundamental
-xmti eti bias_ps vss vss sg13_lv_nmos w=120u l=0.26u ng=24 as=20.4p ad=20.4p ps=147u pd=147u
+* 5 mA, so the injected third harmonic locks the core over about one band step at coarse 15
+xmti eti bias_ps vss vss sg13_lv_nmos w=200u l=0.26u ng=100 as=34p ad=34p ps=234u pd=234u
 xmei einj en eti vss sg13_lv_nmos w=120u l=0.13u ng=24 as=20.4p ad=20.4p ps=147u pd=147u
 xrki einj vss vss rppd w=1u l=20u
 

@@ -1,20 +1,24 @@
 * LO output buffer, npn13G2 CML
-.subckt lo_buffer inp inn outp outn en bias bias_ps vdd vss rload=1.05u
+.subckt lo_buffer inp inn outp outn en bias bias_ps vdd vss rload=1.05u lpeak=100p
 * input coupling
-xcp inp bp cap_cmim w=4u l=4u
-xcn inn bn cap_cmim w=4u l=4u
+* about 55 fF, so most of the tank swing reaches the bases
+xcp inp bp cap_cmim w=6u l=6u
+xcn inn bn cap_cmim w=6u l=6u
 xrbp bias bp vss rppd w=1u l=8u
 xrbn bias bn vss rppd w=1u l=8u
 
 * pair
 xq1 outn bp etail vss npn13G2 Nx=4
 xq2 outp bn etail vss npn13G2 Nx=4
-xrlp vdd outp vss rppd w=8u l={rload}
-xrln vdd outn vss rppd w=8u l={rload}
+* The coils peak the load against the mixer gates, the taps and the wiring near 46 GHz.
+xrlp vdd pkp vss rppd w=8u l={rload}
+xrln vdd pkn vss rppd w=8u l={rload}
+xlp pkp outp tank_coil l={lpeak} q=15 f0=46e9
+xln pkn outn tank_coil l={lpeak} q=15 f0=46e9
 
 * tail
-* 80 times the bias diode, 8 mA
-xmt et bias_ps vss vss sg13_lv_nmos w=160u l=0.26u ng=32 as=27.2p ad=27.2p ps=196u pd=196u
+* 7 mA
+xmt et bias_ps vss vss sg13_lv_nmos w=280u l=0.26u ng=140 as=47.6p ad=47.6p ps=328u pd=328u
 xme etail en et vss sg13_lv_nmos w=160u l=0.13u ng=32 as=27.2p ad=27.2p ps=196u pd=196u
 xrk etail vss vss rppd w=1u l=20u
 .ends lo_buffer

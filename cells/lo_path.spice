@@ -6,7 +6,9 @@ xtrim a1p a1n t0 t1 t2 t3 t4 th vss trim_bank
 
 * stages 2 and 3 each carry half of coarse bits 1 to 3
 xs2 a1p a1n a2p a2n c1 c2 c3 en bias_ps vdd vss ps_stage
-xs3 a2p a2n a3p a3n c1 c2 c3 en bias_ps vdd vss ps_stage
+* stage 3 drives the injection pair. It runs at 4 mA with a smaller peaking coil, so the
+* tripler still sees about 0.6 V p-p differential at coarse 15.
+xs3 a2p a2n a3p a3n c1 c2 c3 en bias_ps vdd vss ps_stage wpair=45u wtail=176u lpeak=600p
 
 xtri a3p a3n tp tn b0 b1 b2 b3 en bias_tri bias_ps vdd vss ilft
 xbuf tp tn outp outn en bias_buf bias_ps vdd vss lo_buffer

@@ -1,5 +1,5 @@
 * Phase-shifter stage: nMOS CML with shunt-peaked load and switched MIM loads
-.subckt ps_stage inp inn outp outn s0 s1 s2 en bias vdd vss rload=0.6u lpeak=750p cunit=3.3u
+.subckt ps_stage inp inn outp outn s0 s1 s2 en bias vdd vss rload=0.6u lpeak=750p cunit=3.3u wpair=30u wtail=140u
 * load resistors and peaking coils
 xrp vdd pkp vss rppd w=8u l={rload}
 xrn vdd pkn vss rppd w=8u l={rload}
@@ -7,13 +7,14 @@ xlp pkp outp tank_coil l={lpeak} q=15 f0=16e9
 xln pkn outn tank_coil l={lpeak} q=15 f0=16e9
 
 * input pair
-* 30 um keeps Vgs near 0.6 V at 3 mA, so the tail keeps its headroom
-xm1 outn inp src vss sg13_lv_nmos w=30u l=0.13u ng=10 as=3.4p ad=3.4p ps=36.8u pd=36.8u
-xm2 outp inn src vss sg13_lv_nmos w=30u l=0.13u ng=10 as=3.4p ad=3.4p ps=36.8u pd=36.8u
+* 30 um keeps Vgs near 0.6 V at 3 mA, so the tail keeps its headroom; 3 um fingers
+xm1 outn inp src vss sg13_lv_nmos w={wpair} l=0.13u ng={wpair/3e-6} as={wpair*0.113e-6} ad={wpair*0.113e-6} ps={wpair*1.23} pd={wpair*1.23}
+xm2 outp inn src vss sg13_lv_nmos w={wpair} l=0.13u ng={wpair/3e-6} as={wpair*0.113e-6} ad={wpair*0.113e-6} ps={wpair*1.23} pd={wpair*1.23}
 
 * tail
-* 30 times the bias diode (2 um / 0.26 um, 100 uA) gives 3 mA
-xmt tail bias vss vss sg13_lv_nmos w=60u l=0.26u ng=12 as=10.2p ad=10.2p ps=74u pd=74u
+* 140 um gives 3 mA. The fingers are 2 um wide like the diode's,
+* because wider fingers ran up to 30% over the mirror ratio.
+xmt tail bias vss vss sg13_lv_nmos w={wtail} l=0.26u ng={wtail/2e-6} as={wtail*0.17e-6} ad={wtail*0.17e-6} ps={wtail*1.17} pd={wtail*1.17}
 * The enable switch sits above the current source, whose source then never moves, so
 * switching does not kick the shared gate line through the source capacitance.
 * Ron about 7 ohm takes 20 mV of headroom.

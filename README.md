@@ -1,0 +1,103 @@
+# lo_align
+
+lo_align is an LO phase-alignment macro for a 60 GHz phased-array receiver on IHP SG13G2. It
+delivers two 42.75 to 49.5 GHz LO signals to the mixers of one receiver tile and, at start-up,
+trims the steered path until its phase matches the reference path. Both paths are the same
+chain: a MOS CML phase shifter at the sub-harmonic (14.25 to 16.5 GHz), an npn13G2
+injection-locked tripler and a CML buffer into the mixer switches. A calibration core taps both
+outputs, detects their phase difference twice with the detector's ports swapped, and a
+successive-approximation controller sets a 5-bit trim on the steered path's first stage.
+
+```
+                  +-- ps_stage x3 --- ilft --- lo_buffer --+---------------> lo_ref_p/n
+ lo_in_p/n -------+   coarse 0, trim from ref_trim         |
+ (50 ohm, shared) +-- ps_stage x3 --- ilft --- lo_buffer --|--+------------> lo_str_p/n
+                      ^ coarse_eff[3:0], trim[4:0]         |  |
+                      |                                    v  v   (cap_cmim taps)
+                      |    cal_swap --> cal_quad --> cal_pd --> cal_lpf --> cal_preamp
+                      |                                                        |
+                      |    cal_comp <-- cal_hold (A, B) <--------------------------+
+                      |        |
+                      +--- lo_align_ctrl (SAR, swap, holds, strobe, cal_en, done) <-- clk, reset_n, enable
+```
+
+Swapping is what sets the design apart. For each trim bit the amplified detector output is held
+once with the reference on the quadrature port and once with the steered path there. The
+difference of the two holds is proportional to the sine of the phase difference, while the
+detector offset, the quadrature error and the preamplifier offset are common to both holds and
+cancel. Only hold mismatch and comparator offset remain, divided by the preamplifier's gain.
+
+## Results
+
+The table is filled from the runs named in its last column. Every figure comes from the
+schematic (no block is drawn yet), and a figure that misses its limit stands in
+[signoff/pending](signoff/pending) with its reason.
+
+RESULTS
+
+## Commands
+
+The main job, a full search from reset at the typical corner with both paths on transistors
+and the controller co-simulated:
+
+    make align
+
+The tests, which CI runs: the measurement code's pytest tests and `signoff run` on every
+configuration in signoff/:
+
+    make test
+
+`signoff` is a tool that the project needs. It is installed on the development machines and
+is not part of this repository. Only a run whose last line reads SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+Other targets: `make ctrl` builds the controller's co-simulation library with Verilator, and
+`make long` runs the full search at every corner, whose results go into doc/long_runs.rst.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| lo_in_p, lo_in_n | in | sub-harmonic LO, 14.25 to 16.5 GHz, from a 50 ohm source, terminated on chip and shared by both paths |
+| lo_ref_p, lo_ref_n | out | reference LO, 42.75 to 49.5 GHz, into the mixer-switch load |
+| lo_str_p, lo_str_n | out | steered LO into an identical load |
+| coarse[3:0] | in | coarse state of the steered path, 22.5 degrees of output phase per step; ignored until done |
+| band[3:0] | in | tripler band of both paths; a change needs a new calibration |
+| enable | in | powers the LO paths; a rising edge starts a calibration |
+| reset_n | in | low clears done and trim; the calibration restarts when it is released with enable high |
+| clk | in | 500 MHz logic clock |
+| ibias | in | 100 uA reference current, mirrored to every tail |
+| ref_trim[4:0] | in | static trim of the reference path; tie to 10000 in the application. Benches set other codes to place alignment away from 16 |
+| done | out | high once the trim is held |
+| trim[4:0] | out | held trim code |
+| vdd, vdd_cal, vdd_dig, vss | supply | LO paths, calibration blocks, controller; 1.08 to 1.32 V each |
+
+## Calibration sequence
+
+After enable rises (or reset_n is released with enable high) the controller parks the steered
+path at coarse state 0 and raises cal_en, which powers the calibration blocks and switches a
+half-LSB element into the reference path, so the search ends on the code nearest alignment.
+The synchronisers and the start edge take 3 clocks, then 4 clocks are given to lock and
+settling, and each of the 5 bits takes 9 clocks:
+
+| clocks | swap | action |
+|---|---|---|
+| 1 to 4 | 0 (reference on the quadrature port) | hold A tracks in clocks 3 and 4 |
+| 5 to 8 | 1 (steered on the quadrature port) | hold B tracks in clocks 7 and 8 |
+| 9 | 1 | the comparator is strobed; dec high keeps the bit |
+
+done rises 52 clocks (104 ns) after the start. cal_en then falls, the calibration core draws
+only leakage from vdd_cal, and coarse[3:0] steers the held trim.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block; lo_path, cal_core and lo_align are the parents |
+| rtl/ | the controller in SystemVerilog and its Verilator co-simulation wrapper |
+| benches/ | ngspice decks of the benches that signoff runs |
+| lo_align/ | Python measurement code for the benches |
+| models/ | the lumped tank and peaking coil (the PDK has no inductor model) |
+| signoff/ | sign-off configuration, the locked limits (a copy) and the pending list |
+| doc/ | design review, design failures |
+| tests/ | pytest tests of the measurement code |

@@ -116,9 +116,14 @@ let lead_a = lead_a - 360 * floor((lead_a + 180) / 360)
 let lead_b = 360 * (ref_b - str_b) / period
 let lead_b = lead_b - 360 * floor((lead_b + 180) / 360)
 let per_code = (lead_a - lead_b) / 2
+* Without a usable phase per code there is no bracket to test. The bench then reports no
+* decision and a 999 degree error, so both rows fail with a figure.
 if per_code lt 0.2
-  echo "error: phase per trim code $&per_code deg is too small or of the wrong sign"
-  quit 1
+  echo "no bracket: phase per trim code $&per_code deg is too small or of the wrong sign"
+  echo "per_code_deg = $&per_code"
+  echo "opposite_signs = 0"
+  echo "error_deg = 999"
+  quit 0
 end
 let code_lo = floor(10 + lead_a / per_code)
 if code_lo lt 0

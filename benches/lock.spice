@@ -41,6 +41,8 @@ ctsp sp2 0 30f
 ctsn sn2 0 30f
 
 .control
+set wr_singlescale
+set wr_vecnames
 save v(rp) v(rn) v(sp2) v(sn2)
 set units=degrees
 let ftab = vector(2)
@@ -98,7 +100,7 @@ while ifr < 2
       while $pass > 0
         reset
         if $full = 1
-          tran 0.5p 8n 0 0.5p
+          tran 0.5p 12n 0 0.5p
         else
           tran 0.5p 3.2n 0 0.5p
         end
@@ -163,7 +165,25 @@ while ifr < 2
     let k = k + 1
   end
   if $locked = 0
-    echo "band search: no code locked at $&fo Hz"
+    * keep the first guess's waveform, so the figures show how far it is from lock
+    echo "band search: no code locked at $&fo Hz, figures from the first guess"
+    let code = gtab[ifr]
+    let bit0 = code - 2*floor(code/2)
+    let bit1 = floor(code/2) - 2*floor(code/4)
+    let bit2 = floor(code/4) - 2*floor(code/8)
+    let bit3 = floor(code/8)
+    alterparam band0 = $&bit0
+    alterparam band1 = $&bit1
+    alterparam band2 = $&bit2
+    alterparam band3 = $&bit3
+    reset
+    tran 0.5p 12n 0 0.5p
+    if ifr = 0
+      wrdata lock_low.txt v(rp)-v(rn) v(sp2)-v(sn2)
+    else
+      wrdata lock_high.txt v(rp)-v(rn) v(sp2)-v(sn2)
+    end
+    destroy all
   end
   let ifr = ifr + 1
 end

@@ -44,6 +44,8 @@ ctsp sp2 0 30f
 ctsn sn2 0 30f
 
 .control
+set wr_singlescale
+set wr_vecnames
 save v(rp) v(rn) v(sp2) v(sn2)
 tran 0.5p 55n 4.5n 0.5p
 linearize v(rp) v(rn) v(sp2) v(sn2)

@@ -75,6 +75,56 @@ Coil model not found by the listed cells
    only through the [spice] include. tank_coil is now a listed cell whose
    schematic is models/tank_coil.spice.
 
+The first tripler never oscillated on its own
+   With no input it stayed silent, so every lock of the first cut was the tank
+   filtering the injected third harmonic, with almost no amplitude at the slow
+   corners. The 1.5 mA core was too weak and the tails were starved (0.07 to 0.2 V
+   across source and switch, because the replica base level was low). The core now
+   runs 2.5 mA with 150 fF of base coupling, and 8 um replica resistors raise the
+   base level. The lock bench now counts a code as locked only with 0.15 V of
+   output on both paths.
+
+Tail mirrors over their ratio
+   Tail fingers of 10 to 15 um against a 2 um diode finger ran up to 30% over
+   ratio. Every tail now uses 2 um fingers, and the diode has two.
+
+Buffer output of 0.2 V
+   About 100 fF per side (mixer gates, taps and wiring) against about 40 ohm of
+   load put a pole near 40 GHz. A 100 pH coil in series with each load resistor
+   and a larger input coupling give 0.45 V at tt, coarse 0.
+
+Band plan too low after the core change
+   At ss_hot band 0 free-ran at 47.5 GHz. The fixed tank capacitance is smaller,
+   the band units larger and the injection pair Nx = 4, so band 0 free-runs near
+   51.5 GHz at tt.
+
+Slow gate line after enable
+   The 100 uA diode drove 2.4 pF of tail gates with a time constant near 3 ns, and
+   the enable step kicked the line through Cgd, so the output phase drifted about
+   3 degrees per 0.5 ns at 5 ns. The tail gate line now has its own 400 uA diode,
+   which brings the time constant to about 0.8 ns.
+
+Core strength against lock range (open)
+   With a 4 mA core ss_hot oscillates well, but at tt the steered path no longer
+   locked at 49.5 GHz. With 2.5 mA tt locks and ss_hot does not. The lock range at
+   coarse 15 is below half a band step near the top of the band, so tripler_lock
+   stays pending at the slow corners.
+
+Stage 3 weak at coarse 15 (open)
+   About 114 fF switched onto stage 3 detunes its 750 pH peaked load, and its
+   output falls to 0.6 to 0.8 V p-p at tt against 1.5 to 2.3 V at coarse 0. This
+   sets the 1.4 dB amplitude mismatch and the 112 degree coarse shift at tt.
+
+Misleading first trim figures
+   Code 0 was measured before lock had settled, and the half-LSB step was taken
+   48 ns apart. The first slot now starts at 5.5 ns and the half-LSB slot sits
+   next to code 0. The half-LSB element still reads 0.015 degree where about 0.5 is
+   expected, and stays open.
+
+Trim LSB of 0.88 degree (open)
+   The unit step is about half the 1.5 degree target, and the end-point INL bows
+   to 0.92 LSB at code 16, with a worst DNL of 0.23 LSB against 0.15.
+
 Calibration core
 ----------------
 
@@ -130,3 +180,23 @@ Held voltages clip at ss_cold with mismatch (open)
    and the residual of hold A minus hold B at equal phase is 7 to 11 mV, which at
    about 5 mV per degree is about 2 degrees. The offset_after_swap row stays
    pending.
+
+Benches
+-------
+
+Trim lines of the decide bench at half supply
+   The bench's trim drivers named vdd_dig and vss inside their subcircuit
+   without passing them as ports, so the kit buffers sat on floating local
+   nodes and the trim pins rested near 0.5 V. The first decide run then saw no
+   phase change between codes 10 and 12. The supplies are now ports.
+
+Differential measures in ngspice
+   ``meas ... when v(a,b)=0`` finds no vector. The decide bench forms the
+   differential outputs with ``let`` first and measures those.
+
+Full search too slow for a 60 minute limit
+   With a 0.5 ps step cap and reltol of 1e-4 the whole macro took about 0.41 ps
+   a step and 11.6 ms a step, and the 120 ns search had not finished after 60
+   minutes. The align and decide decks now cap the step at 1 ps and set reltol
+   to 1e-3, which halves the steps. Both paths share every time step, so their
+   phase difference is not affected.

@@ -107,26 +107,39 @@ def phase_lead_deg(time, lead, lag, frequency, start, stop):
     return float(wrap_deg(mean))
 
 
-def locked_phase_deg(time, output, drive, multiple):
-    """Output phase against `multiple` times the drive's phase, one value a cycle.
+def delay_phase_deg(edges, frequency, smoothing=1):
+    """Phase of crossing times against an ideal clock at `frequency`, unwrapped, in degrees.
 
-    Returns the output's rising crossings and, at each, the unwrapped phase in
-    degrees. Drive phase is interpolated between the drive's own rising
-    crossings, so the drive may be any periodic waveform with clean edges.
+    A later crossing gives a larger value. With smoothing = n, each value is the
+    mean of n neighbouring crossings, which removes a pattern that repeats every
+    n cycles (a tripler's output carries spurs at its drive frequency).
     """
-    edges_out = crossings(time, output)
-    edges_drive = crossings(time, drive)
-    if edges_drive.size < 2 or edges_out.size < 2:
-        raise MeasureError("too few crossings to compare phases")
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < smoothing + 2:
+        raise MeasureError("too few crossings")
+    phase = np.degrees(np.unwrap(2 * math.pi * np.mod(edges * frequency, 1.0)))
+    if smoothing > 1:
+        kernel = np.ones(smoothing) / smoothing
+        phase = np.convolve(phase, kernel, mode="valid")
+        trim = (smoothing - 1) // 2
+        edges = edges[trim:trim + phase.size]
+    return edges, phase
 
-    inside = (edges_out > edges_drive[0]) & (edges_out < edges_drive[-1])
-    edges_out = edges_out[inside]
-    if edges_out.size < 2:
-        raise MeasureError("no output cycles inside the drive's cycles")
-    cycle = np.searchsorted(edges_drive, edges_out) - 1
-    share = (edges_out - edges_drive[cycle]) / (edges_drive[cycle + 1] - edges_drive[cycle])
-    relative = -360.0 * multiple * share
-    return edges_out, np.degrees(np.unwrap(np.radians(relative)))
+
+def phasor(time, signal, frequency, start, stop):
+    """Complex amplitude of the component at `frequency` over a window.
+
+    The window should hold whole cycles. The magnitude is the peak amplitude and
+    the angle follows cos(2 pi f t + angle).
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError("fewer than 10 samples in the window")
+    t, v = time[inside], signal[inside]
+    rotated = v * np.exp(-2j * math.pi * frequency * t)
+    return 2 * np.trapezoid(rotated, t) / (t[-1] - t[0])
 
 
 def drift_deg(phases, cycles):
@@ -157,20 +170,7 @@ def settle_time(times, values, tolerance, final_count):
     return float(times[outside[-1] + 1])
 
 
-# Amplitude and power
-
-def amplitude(time, signal, start, stop):
-    """Peak amplitude of a sine-like signal from its RMS over whole samples."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 10:
-        raise MeasureError("fewer than 10 samples in the window")
-    t, v = time[inside], signal[inside]
-    mean = np.trapezoid(v, t) / (t[-1] - t[0])
-    rms = math.sqrt(np.trapezoid((v - mean) ** 2, t) / (t[-1] - t[0]))
-    return math.sqrt(2.0) * rms
-
+# Amplitude ratio and worst case
 
 def ratio_db(first, second):
     """Magnitude of first over second in dB."""

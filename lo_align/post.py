@@ -65,7 +65,92 @@ def align(folder, vdd, vdd_dig):
     print(f"trim_code = {code_at(columns, trims, vdd_dig / 2, -1)}")
 
 
-BENCHES = {"align": align}
+# Lock bench
+
+LOCK_FILES = {"lock_low.txt": 42.75e9, "lock_high.txt": 49.5e9}
+LOCK_COLUMNS = ["v(rp)-v(rn)", "v(sp2)-v(sn2)"]
+ENABLE_AT = 0.31e-9
+LOCK_CYCLES = 100
+SETTLE_DEG = 2.0
+NEVER_SETTLED = 999e-9
+
+
+def lock_case(time, signal, frequency):
+    """Drift, start time, final phase and amplitude of one locked output."""
+    edges, phase = measure.delay_phase_deg(measure.crossings(time, signal), frequency, smoothing=3)
+    drift = measure.drift_deg(phase, LOCK_CYCLES)
+    try:
+        start = measure.settle_time(edges, phase, SETTLE_DEG, LOCK_CYCLES) - ENABLE_AT
+    except measure.MeasureError:
+        # an output that never settles reports 999 ns, so the start row fails with a figure
+        start = NEVER_SETTLED
+    final = float(np.mean(phase[-LOCK_CYCLES:]))
+    stop = float(edges[-1])
+    amplitude = abs(measure.phasor(time, signal, frequency, stop - LOCK_CYCLES / frequency, stop))
+    return drift, max(start, 0.0), final, amplitude
+
+
+def lock(folder, vdd, vdd_dig):
+    drifts, starts, mismatches, amplitudes = [], [], [], []
+    shift = None
+    for name, frequency in LOCK_FILES.items():
+        columns = measure.read_wrdata(os.path.join(folder, name), LOCK_COLUMNS)
+        reference = lock_case(columns["time"], columns[LOCK_COLUMNS[0]], frequency)
+        steered = lock_case(columns["time"], columns[LOCK_COLUMNS[1]], frequency)
+        drifts += [reference[0], steered[0]]
+        starts += [reference[1], steered[1]]
+        amplitudes += [reference[3], steered[3]]
+        mismatches.append(measure.ratio_db(reference[3], steered[3]))
+        if frequency == 49.5e9:
+            # coarse 15 delays the steered path by 15 steps of 22.5 degrees
+            shift = abs(float(measure.wrap_deg(steered[2] - reference[2] - 337.5)))
+
+    print(f"drift_deg = {measure.worst(drifts):.3f}")
+    print(f"start_ns = {measure.worst(starts) * 1e9:.3f}")
+    print(f"amplitude_mismatch_db = {measure.worst(mismatches):.3f}")
+    print(f"coarse_shift_deg = {shift:.3f}")
+    print(f"min_amplitude_v = {min(amplitudes):.4f}")
+
+
+# Trim bench
+
+TRIM_FIRST = 5.5e-9
+TRIM_SLOT = 1.5e-9
+TRIM_CODES = 32
+
+
+def trim_phases(time, reference, steered, frequency=F_OUT):
+    """Steered minus reference phase at the end of each slot, unwrapped, in degrees."""
+    window = 30 / frequency
+    phases = []
+    for slot in range(TRIM_CODES + 1):
+        stop = TRIM_FIRST + (slot + 1) * TRIM_SLOT
+        ref = measure.phasor(time, reference, frequency, stop - window, stop)
+        steer = measure.phasor(time, steered, frequency, stop - window, stop)
+        if min(abs(ref), abs(steer)) < 0.05:
+            raise measure.MeasureError(f"slot {slot} has no output")
+        phases.append(np.angle(steer / ref))
+    return np.degrees(np.unwrap(phases))
+
+
+def trim(folder, vdd, vdd_dig):
+    columns = measure.read_wrdata(os.path.join(folder, "trim_wave.txt"), LOCK_COLUMNS)
+    if columns["time"][-1] < TRIM_FIRST + (TRIM_CODES + 1) * TRIM_SLOT - 1e-12:
+        raise measure.MeasureError("trim waveform ends early")
+    phases = trim_phases(columns["time"], columns[LOCK_COLUMNS[0]], columns[LOCK_COLUMNS[1]])
+
+    # slot 0 is code 0 with the half-LSB element on, slots 1 to 32 are codes 0 to 31
+    half = phases[0] - phases[1]
+    delay = -(phases[1:] - phases[1])
+    lsb = (delay[-1] - delay[0]) / (TRIM_CODES - 1)
+    dnl = np.diff(delay) / lsb - 1
+    print(f"lsb_deg = {abs(lsb):.4f}")
+    print(f"dnl_lsb = {np.abs(dnl).max():.4f}")
+    print(f"span_deg = {abs(delay[-1] - delay[0]):.3f}")
+    print(f"half_lsb_deg = {abs(half):.4f}")
+
+
+BENCHES = {"align": align, "lock": lock, "trim": trim}
 
 
 def main(arguments):

@@ -60,31 +60,7 @@ def test_phase_lead_needs_cycles():
         measure.phase_lead_deg(time, reference, reference, F_OUT, 1e-9, 1.02e-9)
 
 
-# Locked phase and drift
-
-def test_locked_phase_of_a_clean_tripler_is_flat():
-    time, drive = sine(F_OUT / 3, 0.0, stop=6e-9)
-    _, output = sine(F_OUT, 40.0, stop=6e-9)
-    _, phases = measure.locked_phase_deg(time, output, drive, 3)
-    assert measure.drift_deg(phases, 100) < 0.05
-    assert measure.wrap_deg(phases[-1]) == pytest.approx(40.0, abs=0.1)
-
-
-def test_drift_of_an_unlocked_output_is_its_slip():
-    detune = 10e6
-    time, drive = sine(F_OUT / 3, 0.0, stop=6e-9)
-    _, output = sine(F_OUT + detune, 0.0, stop=6e-9)
-    _, phases = measure.locked_phase_deg(time, output, drive, 3)
-    expected = 360.0 * detune * 99 / (F_OUT + detune)
-    assert measure.drift_deg(phases, 100) == pytest.approx(expected, rel=0.05)
-
-
-def test_locked_phase_sees_a_wrong_multiple():
-    time, drive = sine(F_OUT / 3, 0.0, stop=6e-9)
-    _, output = sine(F_OUT, 0.0, stop=6e-9)
-    _, phases = measure.locked_phase_deg(time, output, drive, 2)
-    assert measure.drift_deg(phases, 100) > 90.0
-
+# Drift
 
 def test_drift_needs_enough_cycles():
     with pytest.raises(MeasureError):
@@ -114,12 +90,7 @@ def test_settle_time_fails_on_a_moving_series():
         measure.settle_time(times, times * 1e10, 2.0, 50)
 
 
-# Amplitude and worst case
-
-def test_amplitude_of_a_sine_with_offset():
-    time, signal = sine(F_OUT, 10.0, amplitude=0.3)
-    assert measure.amplitude(time, signal + 0.9, 0.0, 2e-9 - 0.5e-12) == pytest.approx(0.3, rel=0.01)
-
+# Amplitude ratio and worst case
 
 def test_ratio_db_in_both_orders():
     assert measure.ratio_db(0.3, 0.27) == pytest.approx(0.915, abs=0.01)
@@ -159,3 +130,32 @@ def test_read_wrdata_rejects_missing_and_garbled_input(tmp_path):
     short.write_text(" time v(a)\n 0 1\n 1e-12 2\n 2e-12 3\n")
     with pytest.raises(MeasureError):
         measure.read_wrdata(short, ["v(b)"])
+
+
+# Delay phase and phasors
+
+def test_delay_phase_of_a_late_output_is_positive():
+    time, early = sine(F_OUT, 0.0)
+    _, late = sine(F_OUT, -30.0)
+    _, phase_early = measure.delay_phase_deg(measure.crossings(time, early), F_OUT)
+    _, phase_late = measure.delay_phase_deg(measure.crossings(time, late), F_OUT)
+    assert measure.wrap_deg(phase_late[-1] - phase_early[-1]) == pytest.approx(30.0, abs=0.05)
+
+
+def test_delay_phase_smoothing_removes_a_three_cycle_pattern():
+    edges = np.arange(60) / F_OUT + np.tile([0.0, 1e-12, -1e-12], 20)
+    _, raw = measure.delay_phase_deg(edges, F_OUT)
+    _, smooth = measure.delay_phase_deg(edges, F_OUT, smoothing=3)
+    assert raw.max() - raw.min() > 30.0
+    assert smooth.max() - smooth.min() < 1e-6
+
+
+def test_phasor_gives_amplitude_and_phase():
+    time, signal = sine(F_OUT, 0.0, amplitude=0.3)
+    stop = 100 / F_OUT
+    value = measure.phasor(time, signal + 0.5, F_OUT, 0.0, stop)
+    assert abs(value) == pytest.approx(0.3, rel=0.01)
+    # sin is cos delayed by 90 degrees
+    assert math.degrees(np.angle(value)) == pytest.approx(-90.0, abs=0.5)
+    _, doubled = sine(2 * F_OUT, 0.0, amplitude=0.3)
+    assert abs(measure.phasor(time, doubled, F_OUT, 0.0, stop)) < 0.01

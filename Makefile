@@ -33,6 +33,8 @@ pytest:
 	python3 -m pytest -q tests
 
 signoff: ctrl
+	@echo "Unmet rows and parts not built yet (signoff/pending):"
+	@grep -v '^#' signoff/pending | sed '/^$$/d'
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
 		python3 -m lo_align.bench_times build/signoff/$$(basename $$config .toml) || status=1; \

@@ -29,11 +29,31 @@ cancel. Only hold mismatch and comparator offset remain, divided by the preampli
 
 ## Results
 
-The table is filled from the runs named in its last column. Every figure comes from the
-schematic (no block is drawn yet), and a figure that misses its limit stands in
-[signoff/pending](signoff/pending) with its reason.
+Every figure below comes from the schematic (no block is drawn yet), from the runs named in
+the last column, made on 2026-12-19 while the first cut was built. A figure that misses its
+limit stands in [signoff/pending](signoff/pending) with its reason, and CI prints that list.
 
-RESULTS
+| row | limit | figure | corners | run |
+|---|---|---|---|---|
+| align_typical | at most 3 deg | 0.44 deg (reference trim 21, search ends on 22) | tt | `signoff sim signoff/lo_align.toml align --corner tt` |
+| power | at most 80 mW | 59.1 mW | tt | same run |
+| decision | 1 | 1 | tt, ss_cold, ss_hot, ff_hot | `signoff sim signoff/lo_align.toml decide --corner C` |
+| align_every_corner | at most 3 deg | 0 deg | tt, ss_cold, ss_hot, ff_hot | same runs |
+| tripler_lock | at most 2 deg | 0.56, 0.80, 418 (no lock), 1.19 | tt, ss_cold, ss_hot, ff_hot | `signoff sim signoff/lo_align.toml lock --corner C` |
+| tripler_start | at most 10 ns | 6.79, 7.29, 999 (no lock), 8.29 | tt, ss_cold, ss_hot, ff_hot | same runs |
+| offset_after_swap | at most 1 deg | 0.21 without mismatch at tt; 1.66, 2.49 and 999 (clipped) in 3 samples | ss_cold | `signoff sim signoff/lo_align.toml offset --corner ss_cold --samples 3 -j 1` |
+| cal_current_after_done | at most 5 uA | 0.42 uA | ff_hot | `signoff sim signoff/lo_align.toml idle --corner ff_hot` |
+| calibrated_error, model_yield, model_agreement | | not built yet | | |
+| logic and flow rows | | not built yet | | |
+| amplitude_mismatch (stretch) | at most 0.35 dB | 1.42, 2.52, 11.2, 1.10 | tt, ss_cold, ss_hot, ff_hot | lock runs |
+| coarse_states (stretch) | at most 3 deg | not built yet | | |
+
+The decide bench finds the codes that bracket alignment with cal_en high, detects at the
+upper code first, and then measures the selected code with cal_en low. The two paths are equal
+in the schematic, so the selected code equals the reference code and its error is zero at
+every corner; mismatch between the paths is not simulated there yet. At ss_hot the lock
+bench finds no band code that locks, so the decide figures there do not come from a locked
+path.
 
 ## Commands
 

@@ -24,7 +24,7 @@ $(CTRL_LIB): $(CTRL_RTL)
 
 # Tests and sign-off
 
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: test pytest signoff align long
 test: pytest signoff

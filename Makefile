@@ -44,7 +44,7 @@ signoff: ctrl
 align: ctrl
 	signoff sim signoff/lo_align.toml align --corner tt
 
-# Full search from reset at every corner, recorded in doc/long_runs.rst
+# Full search from reset at every corner
 long: ctrl
 	for corner in tt ss_cold ss_hot ff_hot; do \
 		signoff sim signoff/lo_align.toml align --corner $$corner; \

@@ -178,8 +178,11 @@ Held voltages clip at ss_cold with mismatch (open)
    In 2 of 3 samples the holds sat at 0.40 V and 0.03 V, outside the linear range
    of 0.12 to 0.37 V. The preamplifier's offset is multiplied by its gain of 36,
    and the residual of hold A minus hold B at equal phase is 7 to 11 mV, which at
-   about 5 mV per degree is about 2 degrees. The offset_after_swap row stays
-   pending.
+   about 5 mV per degree is about 2 degrees. In the 30-sample run of CI only 1
+   sample stayed within 1 degree (best 0.32), several clipped, and 7 samples
+   stopped at the operating point with timestep too small. signoff also notes
+   that some operating points of the offset bench converged only through
+   ngspice's transient fallback. The offset_after_swap row stays pending.
 
 Benches
 -------

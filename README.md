@@ -41,7 +41,7 @@ limit stands in [signoff/pending](signoff/pending) with its reason, and CI print
 | align_every_corner | at most 3 deg | 0 deg | tt, ss_cold, ss_hot, ff_hot | same runs |
 | tripler_lock | at most 2 deg | 0.56, 0.80, 418 (no lock), 1.19 | tt, ss_cold, ss_hot, ff_hot | `signoff sim signoff/lo_align.toml lock --corner C` |
 | tripler_start | at most 10 ns | 6.79, 7.29, 999 (no lock), 8.29 | tt, ss_cold, ss_hot, ff_hot | same runs |
-| offset_after_swap | at most 1 deg | 0.21 without mismatch at tt; 1.66, 2.49 and 999 (clipped) in 3 samples | ss_cold | `signoff sim signoff/lo_align.toml offset --corner ss_cold --samples 3 -j 1` |
+| offset_after_swap | at most 1 deg | 0.21 without mismatch at tt; at ss_cold 1 of 30 samples within 1 deg (best 0.32), several clipped (999), 7 stopped at the operating point | ss_cold | `signoff sim signoff/lo_align.toml offset --corner tt --samples 0`; the 30 samples from `make test` |
 | cal_current_after_done | at most 5 uA | 0.42 uA | ff_hot | `signoff sim signoff/lo_align.toml idle --corner ff_hot` |
 | calibrated_error, model_yield, model_agreement | | not built yet | | |
 | logic and flow rows | | not built yet | | |
@@ -67,12 +67,17 @@ configuration in signoff/:
 
     make test
 
+A whole CI run took about 90 minutes on 8 cores: align alone runs about 57 minutes at tt, and
+the bench times are printed at the end of each configuration. This is well past the 30 minutes
+that CI aims at, and shortening align is open work.
+
 `signoff` is a tool that the project needs. It is installed on the development machines and
 is not part of this repository. Only a run whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Other targets: `make ctrl` builds the controller's co-simulation library with Verilator, and
-`make long` runs the full search at every corner, whose results go into doc/long_runs.rst.
+`make long` runs the full search at every corner. Each of those runs takes about an hour, and
+none has been recorded yet, so the item long_runs stands in signoff/pending.
 
 ## Ports
 

@@ -3,17 +3,35 @@
 import os
 import sys
 
+# ngspice's last line in batch mode: after a control section, or after quit
+FINISHED = ("Note: Simulation executed from .control section", "done")
+
+
+def finished(log):
+    """True when the log ends the way a completed batch run of ngspice does."""
+    with open(log, errors="replace") as handle:
+        lines = [line.strip() for line in handle if line.strip()]
+    if not lines:
+        return False
+    last = lines[-1]
+    return last == FINISHED[0] or (last.startswith("ngspice") and last.endswith(" " + FINISHED[1]))
+
 
 def run_seconds(folder):
-    """Seconds from a run's deck being written to its log's last write."""
+    """Seconds from a run's deck being written to its log's last write, and whether it finished.
+
+    A run that was killed (a time-out) stops writing long before it ends, so its
+    seconds are only a lower bound and it is reported apart.
+    """
     deck = os.path.join(folder, "run.sp")
     log = os.path.join(folder, "run.log")
     if not (os.path.isfile(deck) and os.path.isfile(log)):
         return None
-    return max(0.0, os.path.getmtime(log) - os.path.getmtime(deck))
+    return max(0.0, os.path.getmtime(log) - os.path.getmtime(deck)), finished(log)
 
 
 def bench_times(build):
+    """{bench: (runs, seconds of finished runs, longest finished run, unfinished runs)}."""
     spec = os.path.join(build, "spec")
     if not os.path.isdir(spec):
         raise FileNotFoundError(f"no spec folder in {build}")
@@ -22,14 +40,18 @@ def bench_times(build):
         path = os.path.join(spec, bench)
         if not os.path.isdir(path):
             continue
-        runs = []
+        done, unfinished = [], 0
         for root, _, files in os.walk(path):
             if "run.sp" in files:
-                seconds = run_seconds(root)
-                if seconds is not None:
-                    runs.append(seconds)
-        if runs:
-            times[bench] = (len(runs), sum(runs), max(runs))
+                run = run_seconds(root)
+                if run is None:
+                    continue
+                if run[1]:
+                    done.append(run[0])
+                else:
+                    unfinished += 1
+        if done or unfinished:
+            times[bench] = (len(done) + unfinished, sum(done), max(done, default=0.0), unfinished)
     return times
 
 
@@ -43,9 +65,15 @@ def main(arguments):
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"bench times in {arguments[0]}")
-    print(f"{'bench':<12} {'runs':>5} {'cpu min':>8} {'longest min':>12}")
-    for bench, (count, total, longest) in times.items():
-        print(f"{bench:<12} {count:>5} {total / 60:>8.1f} {longest / 60:>12.1f}")
+    print(f"{'bench':<12} {'runs':>5} {'cpu min':>8} {'longest min':>12}  unfinished")
+    total = 0.0
+    for bench, (count, seconds, longest, unfinished) in times.items():
+        total += seconds
+        note = f"{unfinished} killed or unfinished, time unknown" if unfinished else ""
+        print(f"{bench:<12} {count:>5} {seconds / 60:>8.1f} {longest / 60:>12.1f}  {note}")
+    print(f"{'total':<12} {'':>5} {total / 60:>8.1f}")
+    if any(entry[3] for entry in times.values()):
+        print("the cpu minutes above leave out every run that did not finish")
     return 0
 
 

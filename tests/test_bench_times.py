@@ -4,22 +4,45 @@ import pytest
 
 from lo_align import bench_times
 
+DONE = "No. of Data Rows : 10\nx = 1\nNote: Simulation executed from .control section\n"
+QUIT = "x = 1\nngspice-45 done\n"
+KILLED = "Circuit: lock\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
 
-def make_run(folder, start, stop):
+
+def make_run(folder, start, stop, log=DONE):
     os.makedirs(folder)
-    for name, stamp in (("run.sp", start), ("run.log", stop)):
+    for name, stamp, text in (("run.sp", start, "title\n"), ("run.log", stop, log)):
         path = os.path.join(folder, name)
-        open(path, "w").close()
+        with open(path, "w") as handle:
+            handle.write(text)
         os.utime(path, (stamp, stamp))
 
 
 def test_times_add_up_per_bench(tmp_path):
     make_run(tmp_path / "spec" / "lock" / "tt", 1000.0, 1180.0)
-    make_run(tmp_path / "spec" / "lock" / "ff_hot", 1000.0, 1060.0)
+    make_run(tmp_path / "spec" / "lock" / "ff_hot", 1000.0, 1060.0, log=QUIT)
     make_run(tmp_path / "spec" / "idle" / "ff_hot", 1000.0, 1030.0)
     times = bench_times.bench_times(str(tmp_path))
-    assert times["lock"] == (2, 240.0, 180.0)
-    assert times["idle"] == (1, 30.0, 30.0)
+    assert times["lock"] == (2, 240.0, 180.0, 0)
+    assert times["idle"] == (1, 30.0, 30.0, 0)
+
+
+def test_a_killed_run_is_counted_apart(tmp_path, capsys):
+    make_run(tmp_path / "spec" / "align" / "tt", 1000.0, 1006.0, log=KILLED)
+    make_run(tmp_path / "spec" / "decide" / "tt", 1000.0, 2200.0)
+    make_run(tmp_path / "spec" / "decide" / "ss_cold", 1000.0, 1010.0, log=KILLED)
+    times = bench_times.bench_times(str(tmp_path))
+    assert times["align"] == (1, 0.0, 0.0, 1)
+    assert times["decide"] == (2, 1200.0, 1200.0, 1)
+    assert bench_times.main([str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "align" in printed and "1 killed or unfinished" in printed
+    assert "0.1" not in printed.split("align")[1].splitlines()[0]
+
+
+def test_an_empty_log_is_unfinished(tmp_path):
+    make_run(tmp_path / "spec" / "lock" / "tt", 1000.0, 1100.0, log="")
+    assert bench_times.bench_times(str(tmp_path))["lock"] == (1, 0.0, 0.0, 1)
 
 
 def test_a_missing_build_folder_fails(tmp_path):

@@ -22,12 +22,18 @@ lo_align decision at the two trim codes that bracket alignment
 
 xterm lo_in_p lo_in_n vdd vss lo_term
 xbias ibias bias_ps bias_tri bias_buf ical vdd vss bias
-xref lo_in_p lo_in_n lo_ref_p lo_ref_n vss vss vss vss r0 r1 r2 r3 r4 cal_en
+xref in_ref_p in_ref_n lo_ref_p lo_ref_n vss vss vss vss r0 r1 r2 r3 r4 cal_en
 + b0 b1 b2 b3 vdd bias_ps bias_tri bias_buf vdd vss lo_path
 xstr lo_in_p lo_in_n lo_str_p lo_str_n vss vss vss vss t0 t1 t2 t3 t4 vss
 + b0 b1 b2 b3 vdd bias_ps bias_tri bias_buf vdd vss lo_path
 xcal lo_ref_p lo_ref_n lo_str_p lo_str_n swap hold_a hold_b strobe cal_en dec ical vdd_cal vss cal_core
 xdec_load dec_rx dec vdd_dig vss sg13g2_buf_1
+
+* path difference
+* About 4 ohm of extra input routing on the reference path, an rsil strip, delays it by a few
+* trim codes and a fraction, so alignment falls between two codes as it will between real paths.
+xroute_p lo_in_p in_ref_p vss rsil w=4u l=1u
+xroute_n lo_in_n in_ref_n vss rsil w=4u l=1u
 
 * same wire loads as the top cell
 cw_in_p lo_in_p vss 20f
@@ -56,12 +62,13 @@ xr3 r3 tie_source level={vdd_dig*bit(ref_code, 3)}
 xr4 r4 tie_source level={vdd_dig*bit(ref_code, 4)}
 
 * steered trim: code1 until switch1, then code2, code3 and code4
+* The sources carry inverted levels into kit inverters, which cost half a buffer's evaluations.
 .subckt trim_drive out vdd_dig vss k=0
-v1 a 0 pwl(0 {vdd_dig*bit(code1, k)} {switch1} {vdd_dig*bit(code1, k)}
-+ {switch1+50p} {vdd_dig*bit(code2, k)} {switch2} {vdd_dig*bit(code2, k)}
-+ {switch2+50p} {vdd_dig*bit(code3, k)} {switch3} {vdd_dig*bit(code3, k)}
-+ {switch3+50p} {vdd_dig*bit(code4, k)})
-x1 out a vdd_dig vss sg13g2_buf_4
+v1 a 0 pwl(0 {vdd_dig*(1-bit(code1, k))} {switch1} {vdd_dig*(1-bit(code1, k))}
++ {switch1+50p} {vdd_dig*(1-bit(code2, k))} {switch2} {vdd_dig*(1-bit(code2, k))}
++ {switch2+50p} {vdd_dig*(1-bit(code3, k))} {switch3} {vdd_dig*(1-bit(code3, k))}
++ {switch3+50p} {vdd_dig*(1-bit(code4, k))})
+x1 out a vdd_dig vss sg13g2_inv_4
 .ends trim_drive
 xt0 t0 vdd_dig vss trim_drive k=0
 xt1 t1 vdd_dig vss trim_drive k=1
@@ -69,17 +76,17 @@ xt2 t2 vdd_dig vss trim_drive k=2
 xt3 t3 vdd_dig vss trim_drive k=3
 xt4 t4 vdd_dig vss trim_drive k=4
 
-* calibration sequence, two bits from 8 ns, through kit buffers like the controller's
-vswap swap_in 0 pwl(0 0 16n 0 16.05n {vdd_dig} 26n {vdd_dig} 26.05n 0 34n 0 34.05n {vdd_dig} 44n {vdd_dig} 44.05n 0)
-vhold_a hold_a_in 0 pwl(0 0 12n 0 12.05n {vdd_dig} 16n {vdd_dig} 16.05n 0 30n 0 30.05n {vdd_dig} 34n {vdd_dig} 34.05n 0)
-vhold_b hold_b_in 0 pwl(0 0 20n 0 20.05n {vdd_dig} 24n {vdd_dig} 24.05n 0 38n 0 38.05n {vdd_dig} 42n {vdd_dig} 42.05n 0)
-vstrobe strobe_in 0 pwl(0 0 24n 0 24.05n {vdd_dig} 26n {vdd_dig} 26.05n 0 42n 0 42.05n {vdd_dig} 44n {vdd_dig} 44.05n 0)
-vcal_en cal_en_in 0 pwl(0 {vdd_dig} {cal_off} {vdd_dig} {cal_off+50p} 0)
-xswap swap swap_in vdd_dig vss sg13g2_buf_4
-xhold_a hold_a hold_a_in vdd_dig vss sg13g2_buf_4
-xhold_b hold_b hold_b_in vdd_dig vss sg13g2_buf_4
-xstrobe strobe strobe_in vdd_dig vss sg13g2_buf_4
-xcal_en cal_en cal_en_in vdd_dig vss sg13g2_buf_4
+* calibration sequence, two bits from 8 ns, through kit inverters like the controller's
+vswap swap_in 0 pwl(0 {vdd_dig} 16n {vdd_dig} 16.05n 0 26n 0 26.05n {vdd_dig} 34n {vdd_dig} 34.05n 0 44n 0 44.05n {vdd_dig})
+vhold_a hold_a_in 0 pwl(0 {vdd_dig} 12n {vdd_dig} 12.05n 0 16n 0 16.05n {vdd_dig} 30n {vdd_dig} 30.05n 0 34n 0 34.05n {vdd_dig})
+vhold_b hold_b_in 0 pwl(0 {vdd_dig} 20n {vdd_dig} 20.05n 0 24n 0 24.05n {vdd_dig} 38n {vdd_dig} 38.05n 0 42n 0 42.05n {vdd_dig})
+vstrobe strobe_in 0 pwl(0 {vdd_dig} 24n {vdd_dig} 24.05n 0 26n 0 26.05n {vdd_dig} 42n {vdd_dig} 42.05n 0 44n 0 44.05n {vdd_dig})
+vcal_en cal_en_in 0 pwl(0 0 {cal_off} 0 {cal_off+50p} {vdd_dig})
+xswap swap swap_in vdd_dig vss sg13g2_inv_4
+xhold_a hold_a hold_a_in vdd_dig vss sg13g2_inv_4
+xhold_b hold_b hold_b_in vdd_dig vss sg13g2_inv_4
+xstrobe strobe strobe_in vdd_dig vss sg13g2_inv_4
+xcal_en cal_en cal_en_in vdd_dig vss sg13g2_inv_4
 
 .control
 * measures print to /dev/null, because signoff reads name = value lines as figures
@@ -96,25 +103,44 @@ alterparam switch3 = 31n
 alterparam cal_off = 100n
 reset
 tran 1p 14n 0 1p
+
+* Phases are read as the 49.5 GHz component over 48 output cycles (16 input cycles, so the
+* tripler's spurs at the drive frequency drop out) on a uniform grid, not from single
+* crossings, whose interpolation moved by 0.2 degree with reltol.
+linearize v(lo_ref_p) v(lo_ref_n) v(lo_str_p) v(lo_str_n)
 let ref_diff = v(lo_ref_p) - v(lo_ref_n)
 let str_diff = v(lo_str_p) - v(lo_str_n)
-let period = 1 / 49.5e9
-let ref_a = -1
-let str_a = -1
-let ref_b = -1
-let str_b = -1
-meas tran ref_a when ref_diff=0 rise=last from=6n to=8n > /dev/null
-meas tran str_a when str_diff=0 rise=last from=6n to=8n > /dev/null
-meas tran ref_b when ref_diff=0 rise=last from=12n to=14n > /dev/null
-meas tran str_b when str_diff=0 rise=last from=12n to=14n > /dev/null
-if ref_a lt 0 or str_a lt 0 or ref_b lt 0 or str_b lt 0
-  echo "error: an output did not cross zero in a measuring window"
+let step = time[1] - time[0]
+let count = floor(48 / (49.5e9 * step) + 0.5)
+let cosine = cos(2 * pi * 49.5e9 * time)
+let sine = sin(2 * pi * 49.5e9 * time)
+let ends = vector(2)
+let ends[0] = floor(8e-9 / step + 0.5) - 1
+let ends[1] = floor(14e-9 / step + 0.5) - 1
+let leads = vector(2)
+let smallest = 1
+let k = 0
+while k < 2
+  let b = ends[k]
+  let a = b - count
+  let zr = mean(ref_diff[a,b] * cosine[a,b]) + j(mean(ref_diff[a,b] * sine[a,b]))
+  let zs = mean(str_diff[a,b] * cosine[a,b]) + j(mean(str_diff[a,b] * sine[a,b]))
+  let lead = ph(zr) - ph(zs)
+  let leads[k] = 180 / pi * (lead - 2 * pi * floor((lead + pi) / (2 * pi)))
+  if 2 * mag(zr) < smallest
+    let smallest = 2 * mag(zr)
+  end
+  if 2 * mag(zs) < smallest
+    let smallest = 2 * mag(zs)
+  end
+  let k = k + 1
+end
+if smallest < 0.05
+  echo "error: an output carries under 50 mV at 49.5 GHz in a measuring window"
   quit 1
 end
-let lead_a = 360 * (ref_a - str_a) / period
-let lead_a = lead_a - 360 * floor((lead_a + 180) / 360)
-let lead_b = 360 * (ref_b - str_b) / period
-let lead_b = lead_b - 360 * floor((lead_b + 180) / 360)
+let lead_a = leads[0]
+let lead_b = leads[1]
 let per_code = (lead_a - lead_b) / 2
 * Without a usable phase per code there is no bracket to test. The bench then reports no
 * decision and a 999 degree error, so both rows fail with a figure.
@@ -136,6 +162,7 @@ let code_hi = code_lo + 1
 set per_code_value = "$&per_code"
 set lo_code = "$&code_lo"
 set hi_code = "$&code_hi"
+destroy all
 
 * detection at the upper code first, then the lower, then each held with cal_en low
 alterparam code1 = $hi_code
@@ -148,33 +175,56 @@ alterparam switch3 = 47n
 alterparam cal_off = 44n
 reset
 tran 1p 50n 0 1p
-let ref_diff = v(lo_ref_p) - v(lo_ref_n)
-let str_diff = v(lo_str_p) - v(lo_str_n)
-let period = 1 / 49.5e9
 let dec_hi = -1
 let dec_lo = -1
-let ref_hi = -1
-let str_hi = -1
-let ref_lo = -1
-let str_lo = -1
 meas tran dec_hi find v(dec) at=25.9n > /dev/null
 meas tran dec_lo find v(dec) at=43.9n > /dev/null
-meas tran ref_hi when ref_diff=0 rise=last from=46n to=47n > /dev/null
-meas tran str_hi when str_diff=0 rise=last from=46n to=47n > /dev/null
-meas tran ref_lo when ref_diff=0 rise=last from=49n to=50n > /dev/null
-meas tran str_lo when str_diff=0 rise=last from=49n to=50n > /dev/null
-if dec_hi lt 0 or dec_lo lt 0 or ref_hi lt 0 or str_hi lt 0 or ref_lo lt 0 or str_lo lt 0
-  echo "error: a decision or a crossing was not measured"
+if dec_hi lt 0 or dec_lo lt 0
+  echo "error: a decision was not measured"
   quit 1
 end
-let lead_hi = 360 * (ref_hi - str_hi) / period
-let lead_hi = lead_hi - 360 * floor((lead_hi + 180) / 360)
-let lead_lo = 360 * (ref_lo - str_lo) / period
-let lead_lo = lead_lo - 360 * floor((lead_lo + 180) / 360)
+set dec_hi = "$&dec_hi"
+set dec_lo = "$&dec_lo"
+
+* the upper code held from 44 to 47 ns, the lower from 47 to 50 ns, each read over its last ns
+linearize v(lo_ref_p) v(lo_ref_n) v(lo_str_p) v(lo_str_n)
+let ref_diff = v(lo_ref_p) - v(lo_ref_n)
+let str_diff = v(lo_str_p) - v(lo_str_n)
+let step = time[1] - time[0]
+let count = floor(48 / (49.5e9 * step) + 0.5)
+let cosine = cos(2 * pi * 49.5e9 * time)
+let sine = sin(2 * pi * 49.5e9 * time)
+let ends = vector(2)
+let ends[0] = floor(47e-9 / step + 0.5) - 1
+let ends[1] = floor(50e-9 / step + 0.5) - 1
+let leads = vector(2)
+let smallest = 1
+let k = 0
+while k < 2
+  let b = ends[k]
+  let a = b - count
+  let zr = mean(ref_diff[a,b] * cosine[a,b]) + j(mean(ref_diff[a,b] * sine[a,b]))
+  let zs = mean(str_diff[a,b] * cosine[a,b]) + j(mean(str_diff[a,b] * sine[a,b]))
+  let lead = ph(zr) - ph(zs)
+  let leads[k] = 180 / pi * (lead - 2 * pi * floor((lead + pi) / (2 * pi)))
+  if 2 * mag(zr) < smallest
+    let smallest = 2 * mag(zr)
+  end
+  if 2 * mag(zs) < smallest
+    let smallest = 2 * mag(zs)
+  end
+  let k = k + 1
+end
+if smallest < 0.05
+  echo "error: an output carries under 50 mV at 49.5 GHz in a measuring window"
+  quit 1
+end
+let lead_hi = leads[0]
+let lead_lo = leads[1]
 
 * dec high keeps the upper code
-let keep_hi = dec_hi gt 0.5
-let keep_lo = dec_lo gt 0.5
+let keep_hi = $dec_hi gt 0.5
+let keep_lo = $dec_lo gt 0.5
 let opposite_signs = keep_hi ne keep_lo
 if keep_hi
   let error_deg = abs(lead_hi)
@@ -183,10 +233,12 @@ else
   let error_deg = abs(lead_lo)
   let chosen = $lo_code
 end
+let error_hi = abs(lead_hi)
+let error_lo = abs(lead_lo)
 echo "per_code_deg = $per_code_value"
 echo "code_lo = $lo_code"
-echo "lead_hi_deg = $&lead_hi"
-echo "lead_lo_deg = $&lead_lo"
+echo "error_hi_deg = $&error_hi"
+echo "error_lo_deg = $&error_lo"
 echo "chosen_code = $&chosen"
 echo "opposite_signs = $&opposite_signs"
 echo "error_deg = $&error_deg"

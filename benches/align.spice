@@ -45,12 +45,16 @@ xr4 r4 tie_source level={vdd_dig}
 .include benches/band_49g5.spice
 
 .control
+* ngspice tightens trtol from 7 to 1 for the whole circuit once an XSPICE device is present,
+* which halved the step and doubled the Newton iterations here. The bridges switch only on
+* clock edges, so the analog default is restored.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(lo_ref_p) v(lo_ref_n) v(lo_str_p) v(lo_str_n) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 + i(vvdd) i(vvdd_cal) i(vvdd_dig)
-tran 1p 120n 0 1p
+tran 1p 115n 0 1p
 
 let lo_ref = v(lo_ref_p) - v(lo_ref_n)
 let lo_str = v(lo_str_p) - v(lo_str_n)

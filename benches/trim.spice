@@ -3,7 +3,10 @@
 .include benches/mixer_load.spice
 
 .param fout=49.5e9 tin={3/fout} vcm={0.85*vdd}
-.param first=5.5n slot=1.5n edge=20p
+* Both paths drift by a few tenths of a degree for about 12 ns after enable, so the first
+* slot starts at 12.5 ns. A code step settles within 0.6 ns while the triplers hold lock
+* firmly, so a slot is 0.8 ns.
+.param first=12.5n slot=0.8n edge=20p
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -18,8 +21,12 @@ rsp sp inp 50
 rsn sn inn 50
 xterm inp inn vdd 0 lo_term
 
-* band code 3, as the lock bench finds it at 49.5 GHz and tt
+* band code at 49.5 GHz by supply corner, as the lock bench finds it: 1 slow, 3 typical, 5 fast
+.param band0=1 band1={vdd > 1.15 && vdd < 1.25 ? 1 : 0} band2={vdd > 1.25 ? 1 : 0}
 vhi hi 0 {vdd}
+vb0 bd0 0 {vdd*band0}
+vb1 bd1 0 {vdd*band1}
+vb2 bd2 0 {vdd*band2}
 venin en 0 pwl(0 0 0.3n 0 0.32n {vdd})
 
 * The first slot has the reference path's half-LSB element on and trim code 0. After it the
@@ -32,8 +39,8 @@ vt3 t3 0 pulse(0 {vdd} {first+9*slot} {edge} {edge} {8*slot-edge} {16*slot})
 vt4 t4 0 pulse(0 {vdd} {first+17*slot} {edge} {edge} {16*slot-edge} {32*slot})
 
 * reference at trim 16, both paths at coarse 0
-xref inp inn rp rn 0 0 0 0 0 0 0 0 hi th hi hi 0 0 en bias_ps bias_tri bias_buf vdd 0 lo_path
-xstr inp inn sp2 sn2 0 0 0 0 t0 t1 t2 t3 t4 0 hi hi 0 0 en bias_ps bias_tri bias_buf vdd 0 lo_path
+xref inp inn rp rn 0 0 0 0 0 0 0 0 hi th bd0 bd1 bd2 0 en bias_ps bias_tri bias_buf vdd 0 lo_path
+xstr inp inn sp2 sn2 0 0 0 0 t0 t1 t2 t3 t4 0 bd0 bd1 bd2 0 en bias_ps bias_tri bias_buf vdd 0 lo_path
 
 * mixer loads and calibration taps
 xmref rp rn mixer_load
@@ -47,7 +54,7 @@ ctsn sn2 0 30f
 set wr_singlescale
 set wr_vecnames
 save v(rp) v(rn) v(sp2) v(sn2)
-tran 0.5p 55n 4.5n 0.5p
+tran 0.5p 38.95n 12n 0.5p
 linearize v(rp) v(rn) v(sp2) v(sn2)
 wrdata trim_wave.txt v(rp)-v(rn) v(sp2)-v(sn2)
 .endc

@@ -7,12 +7,16 @@ xcfp tp vss cap_cmim w={cfix} l={cfix}
 xcfn tn vss cap_cmim w={cfix} l={cfix}
 
 * cross-coupled core
+* Nx = 2 per side, half the injection pair's, so the core adds little capacitance to the
+* tank and the band keeps its span
 xq1 tp bp ecore vss npn13G2 Nx=2
 xq2 tn bn ecore vss npn13G2 Nx=2
 * base coupling of about 150 fF against the base capacitance, so the base sees part of the
 * tank swing only and Vbc stays low with the bases near vdd
 xccp tn bp cap_cmim w=10u l=10u
 xccn tp bn cap_cmim w=10u l=10u
+* about 550 ohm, over 20 times the coupling reactance, and short enough that rectified
+* base current moves the base level by a few mV only
 xrbp bias bp vss rppd w=1u l=2u
 xrbn bias bn vss rppd w=1u l=2u
 * The bases are AC-coupled, so the emitters ride on the drive envelope. A current-source
@@ -26,11 +30,14 @@ xmec ecore en etc vss sg13_lv_nmos w=80u l=0.13u ng=16 as=13.6p ad=13.6p ps=98u 
 xrkc ecore vss vss rppd w=1u l=20u
 
 * injection pair, driven hard by the last phase-shifter stage
+* Nx = 4, twice the core's, so the pair switches fully on the stage swing and its
+* collector current carries a strong third harmonic
 xq3 tp ip einj vss npn13G2 Nx=4
 xq4 tn in einj vss npn13G2 Nx=4
 * about 300 fF, so most of the stage swing reaches the bases at coarse 15
 xcip injp ip cap_cmim w=14u l=14u
 xcin injn in cap_cmim w=14u l=14u
+* same base resistors as the core
 xrip bias ip vss rppd w=1u l=2u
 xrin bias in vss rppd w=1u l=2u
 * 5 mA, so the injected third harmonic locks the core over about one band step at coarse 15
@@ -40,7 +47,9 @@ xrki einj vss vss rppd w=1u l=20u
 
 * band capacitors
 * a switch between two MIMs, one from each tank side, so the switch resistance is shared
-* and both switch nodes sit at ground through 10 kohm
+* and both switch nodes sit at ground through 10 kohm. Each 18 um switch unit is wide
+* enough that an on unit keeps its Q above the coil's, yet its off capacitance still
+* leaves the span.
 xb0p tp y0p cap_cmim w={cband} l={cband} m=1
 xb0n tn y0n cap_cmim w={cband} l={cband} m=1
 xsb0 y0p b0 y0n vss sg13_lv_nmos w=18u l=0.13u ng=9 m=1 as=3.06p ad=3.06p ps=22.5u pd=22.5u

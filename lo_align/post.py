@@ -69,6 +69,7 @@ def align(folder, vdd, vdd_dig):
 
 LOCK_FILES = {"lock_low.txt": 42.75e9, "lock_high.txt": 49.5e9}
 LOCK_COLUMNS = ["v(rp)-v(rn)", "v(sp2)-v(sn2)"]
+LOCK_EXTRA = ["stage3_ref", "stage3_str", "tail_ref", "tail_str"]
 ENABLE_AT = 0.31e-9
 LOCK_CYCLES = 100
 SETTLE_DEG = 2.0
@@ -90,13 +91,32 @@ def lock_case(time, signal, frequency):
     return drift, max(start, 0.0), final, amplitude
 
 
+def settled_swing(time, signal, frequency):
+    """Peak-to-peak of a waveform over the last LOCK_CYCLES output cycles."""
+    last = time >= time[-1] - LOCK_CYCLES / frequency
+    if np.count_nonzero(last) < 10:
+        raise measure.MeasureError("too few points for a swing")
+    return float(np.ptp(signal[last]))
+
+
+def settled_mean(time, signal, frequency):
+    """Time average over the last LOCK_CYCLES output cycles."""
+    last = time >= time[-1] - LOCK_CYCLES / frequency
+    if np.count_nonzero(last) < 10:
+        raise measure.MeasureError("too few points for a mean")
+    return float(np.trapezoid(signal[last], time[last]) / (time[last][-1] - time[last][0]))
+
+
 def lock(folder, vdd, vdd_dig):
     drifts, starts, mismatches, amplitudes = [], [], [], []
+    swings = {"stage3_ref": [], "stage3_str": []}
+    tails = {"tail_ref": [], "tail_str": []}
     shift = None
     for name, frequency in LOCK_FILES.items():
-        columns = measure.read_wrdata(os.path.join(folder, name), LOCK_COLUMNS)
-        reference = lock_case(columns["time"], columns[LOCK_COLUMNS[0]], frequency)
-        steered = lock_case(columns["time"], columns[LOCK_COLUMNS[1]], frequency)
+        columns = measure.read_wrdata(os.path.join(folder, name), LOCK_COLUMNS + LOCK_EXTRA)
+        time = columns["time"]
+        reference = lock_case(time, columns[LOCK_COLUMNS[0]], frequency)
+        steered = lock_case(time, columns[LOCK_COLUMNS[1]], frequency)
         drifts += [reference[0], steered[0]]
         starts += [reference[1], steered[1]]
         amplitudes += [reference[3], steered[3]]
@@ -104,30 +124,51 @@ def lock(folder, vdd, vdd_dig):
         if frequency == 49.5e9:
             # coarse 15 delays the steered path by 15 steps of 22.5 degrees
             shift = abs(float(measure.wrap_deg(steered[2] - reference[2] - 337.5)))
+        for key in swings:
+            swings[key].append(settled_swing(time, columns[key], frequency))
+        for key in tails:
+            tails[key].append(settled_mean(time, columns[key], frequency))
+
+    # stage 3 runs at coarse 0 on the reference path and at coarse 15 on the steered path
+    spreads = [abs(steered / reference - 1) for reference, steered in zip(swings["stage3_ref"], swings["stage3_str"])]
 
     print(f"drift_deg = {measure.worst(drifts):.3f}")
     print(f"start_ns = {measure.worst(starts) * 1e9:.3f}")
     print(f"amplitude_mismatch_db = {measure.worst(mismatches):.3f}")
     print(f"coarse_shift_deg = {shift:.3f}")
     print(f"min_amplitude_v = {min(amplitudes):.4f}")
+    print(f"stage3_coarse0_vpp = {min(swings['stage3_ref']):.4f}")
+    print(f"stage3_coarse15_vpp = {min(swings['stage3_str']):.4f}")
+    print(f"stage3_spread_pct = {100 * measure.worst(spreads):.2f}")
+    print(f"tail_ref_ma = {max(tails['tail_ref']) * 1e3:.3f}")
+    print(f"tail_str_ma = {max(tails['tail_str']) * 1e3:.3f}")
 
 
 # Trim bench
 
-TRIM_FIRST = 5.5e-9
-TRIM_SLOT = 1.5e-9
+TRIM_FIRST = 12.5e-9
+TRIM_SLOT = 0.8e-9
 TRIM_CODES = 32
+TRIM_WINDOW_CYCLES = 9
+TRIM_POINTS_PER_CYCLE = 32
 
 
 def trim_phases(time, reference, steered, frequency=F_OUT):
     """Steered minus reference phase at the end of each slot, unwrapped, in degrees."""
-    window = 30 / frequency
+    # The window holds whole cycles of the tripler's drive (a third of the output), so its
+    # spurs cancel, and it is resampled onto whole cycles, so a short window stays exact.
+    time = np.asarray(time, dtype=float)
+    points = TRIM_WINDOW_CYCLES * TRIM_POINTS_PER_CYCLE
     phases = []
     for slot in range(TRIM_CODES + 1):
         stop = TRIM_FIRST + (slot + 1) * TRIM_SLOT
-        ref = measure.phasor(time, reference, frequency, stop - window, stop)
-        steer = measure.phasor(time, steered, frequency, stop - window, stop)
-        if min(abs(ref), abs(steer)) < 0.05:
+        grid = stop - (np.arange(points)[::-1] + 0.5) / (frequency * TRIM_POINTS_PER_CYCLE)
+        if grid[0] < time[0] or stop > time[-1]:
+            raise measure.MeasureError(f"slot {slot} lies outside the waveform")
+        rotation = np.exp(-2j * np.pi * frequency * grid)
+        ref = 2 * np.mean(np.interp(grid, time, reference) * rotation)
+        steer = 2 * np.mean(np.interp(grid, time, steered) * rotation)
+        if not np.isfinite(ref * steer) or min(abs(ref), abs(steer)) < 0.05:
             raise measure.MeasureError(f"slot {slot} has no output")
         phases.append(np.angle(steer / ref))
     return np.degrees(np.unwrap(phases))
@@ -135,19 +176,21 @@ def trim_phases(time, reference, steered, frequency=F_OUT):
 
 def trim(folder, vdd, vdd_dig):
     columns = measure.read_wrdata(os.path.join(folder, "trim_wave.txt"), LOCK_COLUMNS)
-    if columns["time"][-1] < TRIM_FIRST + (TRIM_CODES + 1) * TRIM_SLOT - 1e-12:
-        raise measure.MeasureError("trim waveform ends early")
     phases = trim_phases(columns["time"], columns[LOCK_COLUMNS[0]], columns[LOCK_COLUMNS[1]])
 
-    # slot 0 is code 0 with the half-LSB element on, slots 1 to 32 are codes 0 to 31
+    # slot 0 is code 0 with the reference path's half-LSB element on, slots 1 to 32 are codes 0 to 31
     half = phases[0] - phases[1]
     delay = -(phases[1:] - phases[1])
     lsb = (delay[-1] - delay[0]) / (TRIM_CODES - 1)
     dnl = np.diff(delay) / lsb - 1
-    print(f"lsb_deg = {abs(lsb):.4f}")
+
+    # A bank that advances the steered path, or a half-LSB element that advances the
+    # reference, would steer the search the wrong way, so both figures keep their sign.
+    print(f"lsb_deg = {lsb:.4f}")
     print(f"dnl_lsb = {np.abs(dnl).max():.4f}")
     print(f"span_deg = {abs(delay[-1] - delay[0]):.3f}")
-    print(f"half_lsb_deg = {abs(half):.4f}")
+    print(f"half_lsb_deg = {half:.4f}")
+    print(f"half_lsb = {half / lsb:.4f}")
 
 
 BENCHES = {"align": align, "lock": lock, "trim": trim}

@@ -43,22 +43,82 @@ def test_lock_case_of_an_unlocked_output_drifts():
     assert start == post.NEVER_SETTLED
 
 
+def trim_waveforms(lags_deg, frequency=49.5e9, spur=0.0):
+    """Reference and steered outputs whose steered phase lags by lags_deg[slot] in each slot.
+
+    Both carry a spur at the tripler's drive frequency, a third of the output.
+    """
+    time = np.arange(0.0, post.TRIM_FIRST + (post.TRIM_CODES + 1) * post.TRIM_SLOT + 0.05e-9, STEP)
+    slot = np.clip(np.floor((time - post.TRIM_FIRST) / post.TRIM_SLOT), 0, post.TRIM_CODES).astype(int)
+    drive = spur * np.cos(2 * math.pi * frequency / 3 * time + 1.0)
+    reference = 0.3 * np.cos(2 * math.pi * frequency * time) + drive
+    steered = 0.3 * np.cos(2 * math.pi * frequency * time - np.radians(np.asarray(lags_deg)[slot])) + drive
+    return time, reference, steered
+
+
+def run_trim(tmp_path, monkeypatch, capsys, time, reference, steered):
+    with open(tmp_path / "trim_wave.txt", "w") as handle:
+        handle.write("time v(rp)-v(rn) v(sp2)-v(sn2)\n")
+        for row in zip(time, reference, steered):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    status = post.main(["trim"])
+    printed = capsys.readouterr().out
+    return status, dict(line.split(" = ") for line in printed.splitlines())
+
+
 def test_trim_phases_follow_a_known_delay_per_slot():
-    frequency = 49.5e9
-    time = np.arange(0.0, post.TRIM_FIRST + (post.TRIM_CODES + 1) * post.TRIM_SLOT, STEP)
-    slot = np.clip(np.floor((time - post.TRIM_FIRST) / post.TRIM_SLOT), 0, None)
-    reference = 0.3 * np.cos(2 * math.pi * frequency * time)
-    steered = 0.3 * np.cos(2 * math.pi * frequency * time - np.radians(1.5 * slot))
-    phases = post.trim_phases(time, reference, steered, frequency)
-    assert np.diff(phases) == pytest.approx(-1.5 * np.ones(post.TRIM_CODES), abs=0.06)
+    time, reference, steered = trim_waveforms(1.5 * np.arange(post.TRIM_CODES + 1), spur=0.1)
+    phases = post.trim_phases(time, reference, steered)
+    assert np.diff(phases) == pytest.approx(-1.5 * np.ones(post.TRIM_CODES), abs=0.005)
+
+
+def test_trim_figures_of_a_known_bank(tmp_path, monkeypatch, capsys):
+    # 1.5 degrees a code, 0.2 LSB extra at the MSB step, and a half-LSB element of 0.6 LSB
+    # that delays the reference path
+    delay = 1.5 * np.arange(post.TRIM_CODES) + 0.3 * (np.arange(post.TRIM_CODES) >= 16)
+    time, reference, steered = trim_waveforms(np.concatenate([[-0.9], delay]), spur=0.1)
+    status, figures = run_trim(tmp_path, monkeypatch, capsys, time, reference, steered)
+    assert status == 0
+    lsb = (31 * 1.5 + 0.3) / 31
+    assert float(figures["lsb_deg"]) == pytest.approx(lsb, abs=0.002)
+    assert float(figures["dnl_lsb"]) == pytest.approx(1.8 / lsb - 1, abs=0.003)
+    assert float(figures["span_deg"]) == pytest.approx(46.8, abs=0.01)
+    assert float(figures["half_lsb_deg"]) == pytest.approx(0.9, abs=0.002)
+    assert float(figures["half_lsb"]) == pytest.approx(0.9 / lsb, abs=0.002)
+
+
+def test_trim_figures_keep_the_sign_of_a_reversed_bank(tmp_path, monkeypatch, capsys):
+    # the codes advance the steered path while the half-LSB element still delays the reference
+    lags = np.concatenate([[-0.75], -1.5 * np.arange(post.TRIM_CODES)])
+    time, reference, steered = trim_waveforms(lags)
+    status, figures = run_trim(tmp_path, monkeypatch, capsys, time, reference, steered)
+    assert status == 0
+    assert float(figures["lsb_deg"]) == pytest.approx(-1.5, abs=0.002)
+    assert float(figures["half_lsb"]) == pytest.approx(-0.5, abs=0.002)
 
 
 def test_trim_phases_fail_on_a_dead_output():
-    frequency = 49.5e9
-    time = np.arange(0.0, post.TRIM_FIRST + (post.TRIM_CODES + 1) * post.TRIM_SLOT, STEP)
-    reference = 0.3 * np.cos(2 * math.pi * frequency * time)
+    time, reference, steered = trim_waveforms(np.zeros(post.TRIM_CODES + 1))
     with pytest.raises(measure.MeasureError):
-        post.trim_phases(time, reference, 0.01 * reference, frequency)
+        post.trim_phases(time, reference, 0.01 * steered)
+
+
+def test_trim_phases_fail_on_a_short_waveform():
+    time, reference, steered = trim_waveforms(np.zeros(post.TRIM_CODES + 1))
+    short = time < post.TRIM_FIRST + post.TRIM_CODES * post.TRIM_SLOT
+    with pytest.raises(measure.MeasureError):
+        post.trim_phases(time[short], reference[short], steered[short])
+
+
+def test_trim_fails_on_a_missing_or_garbled_waveform(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["trim"]) == 1
+    (tmp_path / "trim_wave.txt").write_text("time v(rp)-v(rn) v(sp2)-v(sn2)\n0 0.1 0.1\n1e-12 0.2 nan?\n2e-12 0.1 0.1\n")
+    assert post.main(["trim"]) == 1
+    assert "=" not in capsys.readouterr().out
 
 
 def test_post_fails_without_a_run_folder(monkeypatch, capsys):

@@ -1,0 +1,38 @@
+import math
+
+import numpy as np
+import pytest
+
+from lo_align import measure, post
+
+STEP = 0.5e-12
+
+
+def test_settled_swing_reads_the_last_cycles_only():
+    frequency = 49.5e9
+    time = np.arange(0.0, 6e-9, STEP)
+    # 0.2 V amplitude early, 0.5 V over the last 3 ns
+    amplitude = np.where(time < 3e-9, 0.2, 0.5)
+    signal = amplitude * np.sin(2 * math.pi * frequency / 3 * time)
+    assert post.settled_swing(time, signal, frequency) == pytest.approx(1.0, rel=0.01)
+
+
+def test_settled_mean_of_a_tail_current_with_ripple():
+    frequency = 42.75e9
+    time = np.arange(0.0, 6e-9, STEP)
+    current = 4e-3 + 1e-3 * np.sin(2 * math.pi * 2 * frequency * time)
+    current[time < 2e-9] = 9e-3
+    assert post.settled_mean(time, current, frequency) == pytest.approx(4e-3, rel=0.01)
+
+
+def test_lock_fails_on_a_file_without_the_tail_columns(tmp_path, capsys):
+    time = np.arange(0.0, 4e-9, STEP)
+    wave = 0.3 * np.sin(2 * math.pi * 49.5e9 * time)
+    for name in post.LOCK_FILES:
+        with open(tmp_path / name, "w") as handle:
+            handle.write("time " + " ".join(post.LOCK_COLUMNS) + "\n")
+            for row in zip(time, wave, wave):
+                handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+    with pytest.raises(measure.MeasureError):
+        post.lock(str(tmp_path), 1.2, 1.2)
+    assert "tail" not in capsys.readouterr().out

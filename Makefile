@@ -26,18 +26,33 @@ $(CTRL_LIB): $(CTRL_RTL)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff align long
+.PHONY: test pytest signoff align long crossings
 test: pytest signoff
 
 pytest:
 	python3 -m pytest -q tests
 
+# The two configurations run side by side, since align alone takes most of the run: the
+# block benches get two cores and the specification's benches the rest.
+CORES := $(shell nproc)
+CHECK_CORES := $(if $(filter 1 2 3,$(CORES)),1,2)
+MAIN_CORES := $(shell echo $$(( $(CORES) > $(CHECK_CORES) ? $(CORES) - $(CHECK_CORES) : 1 )))
+
 signoff: ctrl
 	@echo "Unmet rows and parts not built yet (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d'
-	@status=0; for config in $(CONFIGS); do \
-		signoff run $$config || status=1; \
-		python3 -m lo_align.bench_times build/signoff/$$(basename $$config .toml) || status=1; \
+	@mkdir -p build/logs
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		cores=$(CHECK_CORES); [ $$name != lo_align ] || cores=$(MAIN_CORES); \
+		signoff run -j $$cores $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		cat build/logs/$$name.log; \
+		python3 -m lo_align.bench_times build/signoff/$$name || status=1; \
 	done; exit $$status
 
 # Full search from reset at tt, the main job
@@ -49,3 +64,12 @@ long: ctrl
 	for corner in tt ss_cold ss_hot ff_hot; do \
 		signoff sim signoff/lo_align.toml align --corner $$corner; \
 	done
+
+# Each block's shortest bench at the crossings of the specification's ranges that the locked
+# corners leave out (doc/corners.rst)
+CROSSINGS := ss_cold_bcs,ff_hot_low,ss_hot_high_bcs,ff_hot_wcs
+CROSSING_BENCHES := swap quad lpf preamp comp idle_core trim lock
+
+crossings: ctrl
+	signoff sim tests/cases/crossed_corners.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+		--out build/crossings

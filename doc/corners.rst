@@ -1,0 +1,126 @@
+Crossed corners
+===============
+
+The locked corners pair slow transistors with worst-case passives and fast ones with best-case
+passives, each at its own supply. The specification's ranges allow other crossings too, so we
+run each block's shortest bench once at four more corners, outside CI. The corners are in
+tests/cases/crossed_corners.toml and `make crossings` runs them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transistors
+     - supply
+     - temperature
+     - resistors, capacitors, HBTs
+   * - ss_cold_bcs
+     - ss
+     - 1.08 V
+     - -20 C
+     - bcs
+   * - ff_hot_low
+     - ff
+     - 1.08 V
+     - 85 C
+     - bcs
+   * - ss_hot_high_bcs
+     - ss
+     - 1.32 V
+     - 85 C
+     - bcs
+   * - ff_hot_wcs
+     - ff
+     - 1.32 V
+     - 85 C
+     - wcs
+
+Results
+-------
+
+The calibration core's block benches were run on the schematic of the first cut's core on
+2026-12-20 with `signoff sim tests/cases/crossed_corners.toml swap quad lpf preamp comp
+idle_core --corner ss_cold_bcs,ff_hot_low,ss_hot_high_bcs,ff_hot_wcs -j 1`. The LO path's
+lock bench and the trim bench have not been run at these corners yet, and neither have the
+whole-circuit benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - ss_cold_bcs
+     - ff_hot_low
+     - ss_hot_high_bcs
+     - ff_hot_wcs
+     - against the locked corners
+   * - swap
+     - crossed loss (dB)
+     - 12.0
+     - 9.6
+     - 8.1
+     - 7.1
+     - worst at ss_cold_bcs, above ss_cold's 11 dB; the stretch row swap_loss (6 dB) is
+       missed at every corner already
+   * - lpf
+     - residue after 4 clocks
+     - 3.7e-4
+     - 7.1e-4
+     - 7.4e-4
+     - 1.8e-3
+     - worst at ff_hot_wcs; lowpass_settling (1e-4, stretch) is missed already
+   * - lpf
+     - rejection of 2 f_LO (dB)
+     - 56.6
+     - 57.9
+     - 58.1
+     - 60.7
+     - met
+   * - preamp
+     - gain
+     - 23.9
+     - 20.1
+     - 21.6
+     - 34.1
+     - the spread of 20 to 34 is wider than at the locked corners
+   * - comp
+     - resolution of 1 mV (ns)
+     - 0.67
+     - not measured
+     - 0.46
+     - 0.38
+     - see below
+   * - comp
+     - offset (mV)
+     - 0.28
+     - 0.31
+     - 0.88
+     - 1.03
+     - within the 5 mV budget
+   * - comp
+     - input range (V)
+     - 0 to 0.45
+     - 0 to 0.60
+     - 0 to 0.70
+     - 0 to 0.70
+     - ss_cold_bcs is the narrowest and still holds the preamplifier's output
+   * - quad
+     - quadrature error at 49.5 GHz (degree)
+     - -6.3
+     - -5.0
+     - -3.8
+     - -4.6
+     - cancels by the swap
+   * - idle_core
+     - current after cal_en falls (uA)
+     - 0.04
+     - 0.30
+     - 0.06
+     - 0.34
+     - under the 5 uA row
+
+At ff_hot_low the comparator's first decision after power-up went the wrong way: with
+-1 mV at the first strobe, dec rose instead of staying low, so the bench's resolution measure
+found no rising edge later. Every later decision at +/-1 mV was right, and the strobe search
+put the threshold at +0.31 mV. In a calibration the first strobe decides the MSB, which sees
+over 100 mV, so this is listed and not mended yet.

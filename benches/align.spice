@@ -5,8 +5,8 @@ lo_align full search from reset at 49.5 GHz
 .include benches/mixer_load.spice
 .include benches/sources.spice
 
-* A 1 ps step cap and reltol of 1e-3 halve the run time of these long RF transients; both
-* paths share every time step, so their phase difference is not affected.
+* A 1 ps step cap and reltol of 1e-3 halve the run time of these long RF transients. At tt
+* the phase error of decide moved by under 0.03 degree against reltol 1e-4.
 .option reltol=1e-3
 
 * controller logic, built by make ctrl

@@ -100,8 +100,8 @@ that now covers it. A second review of the plan added S1 and S2.
      - eats the margin
      - Trim DNL under 0.15 LSB and 0.3 degree of noise from .noise estimates; the
        sum is 2.4 degrees.
-     - trim_dnl in lo_align_checks (trim bench, 0.23 LSB against 0.15 in the
-       first cut); the model's rows, not built yet
+     - trim_lsb, trim_dnl and trim_half_lsb in lo_align_checks (trim bench at tt:
+       1.41 degrees, 0.042 LSB and 0.50 LSB); the model's rows, not built yet
    * - R11
      - The CI tally missed the bank switches, the decide length and the fault
        reruns, about 38 minutes on 8 cores.
@@ -115,8 +115,8 @@ that now covers it. A second review of the plan added S1 and S2.
        85.5 GHz by 50 dB at bcs.
      - minor
      - A second-order RC low-pass.
-     - lowpass_settling and lowpass_rejection in lo_align_checks (lpf bench at
-       ss_cold and ff_hot; the first cut leaves 1e-3 of a step, not 1e-4)
+     - lowpass_rejection (met) and lowpass_settling (stretch, 1e-3 of a step left,
+       not 1e-4) in lo_align_checks, lpf bench at ss_cold and ff_hot
    * - S1
      - The paths are nominally equal and the reference trim was tied to 16, so
        every search answered 10000 by keep, clear, clear, clear, clear. A
@@ -136,3 +136,113 @@ that now covers it. A second review of the plan added S1 and S2.
        switched off with cal_en; the bias block only sinks a 20 uA mirror current
        from cal_core.
      - idle bench (idle.cal_ua at ff_hot); calibration_on_vdd in lo_align_checks
+
+Revision after the first cut
+----------------------------
+
+The first cut was read cell by cell against the plan and its bench results, and the plan was
+revised. A reviewer who had only the specification and the revised plan then worked cases
+through it and added R19 to R23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R13
+     - The detector gates sit about 0.1 V above threshold with about 36 mV of LO on
+       them, so K is about 0.18 of the channel amplitude (4.8 mV per radian) and a
+       17 mV residual is 3.4 degrees.
+     - blocks a row
+     - Gates biased at threshold by a replica at low current density, at least 0.2 V
+       of LO at the gates and 0.1 V at the channels; the detector's output
+       resistance is the low-pass's first resistor.
+     - not fixed yet: a revision with the gate driver of R19 reached 17 mV per
+       radian at ss_cold in block benches and stays off the benches (doc/failures.rst);
+       the offset bench prints the slope, 3 to 6 mV per degree in the first cut
+   * - R14
+     - Three preamplifier stages where the specification names two, and a first
+       pair whose 3.5 mV offset times a gain of 36 clips the holds at ss_cold.
+     - blocks a row
+     - Two resistively loaded stages with a gain of about 25, the first pair sized
+       for offset.
+     - not fixed yet (the same revision); preamp_gain in lo_align_checks (stretch);
+       offset bench (margin to clipping over 30 samples)
+   * - R15
+     - The tripler's tail became an nMOS current source where the specification
+       names a resistive tail.
+     - departs from the specification
+     - An rppd tail whose quiescent current is set by an npn13G2 replica over a
+       scaled copy of the resistor, with the rise with swing designed for.
+     - not fixed: a resistive tail locked at tt and ss_cold but lost lock at ss_hot
+       and ff_hot (doc/failures.rst), so the tails stay current sources; the lock bench
+       prints each tripler's current at every corner
+   * - R16
+     - A full StrongARM with pMOS inputs at a 0.3 V common mode stalls at 1.08 V and
+       -20 C, with its outputs below an nMOS threshold.
+     - departs from the specification
+     - The pMOS-input latch keeps an nMOS cross pair with outputs reset to ground,
+       and the departure stands in the datasheet.
+     - comp bench at ss_cold (comparator_resolve, 1 mV within 1 ns)
+   * - R17
+     - The whole circuit ran about 13 ms a step, so align took 57 minutes and CI 85
+       minutes on 8 cores.
+     - blocks landing
+     - Every bench is booked at its measured cost, and the locked rows put align
+       first, because signoff starts runs in the order of the rows.
+     - CI prints each bench's time and the total; README
+   * - R18
+     - About 114 fF of coarse load on stage 3 drops its swing to 0.6 to 0.8 V p-p, the
+       tripler's locking phase follows the injection, and coarse 15 lands 108
+       degrees from 337.5 at tt.
+     - blocks steering
+     - The stage that drives the tripler carries no coarse load, or keeps its swing
+       within 10% over the states; coarse units sized from the measured phase.
+     - not fixed yet (five variants tried, doc/failures.rst); the lock bench prints
+       stage 3's swing at coarse 0 and 15 and the coarse 15 shift at every corner, and
+       the coarse bench every state at tt (the coarse_states stretch row)
+   * - R19
+     - A 0.3 V output, 6 dB of tap and swap loss and an arm that passes 0.6 at the
+       band edge leave about 45 mV per detector gate at ss_hot against the 0.2 V that
+       R13 needs.
+     - blocks a row
+     - A limiting npn13G2 CML driver (cal_drive) on the quadrature port after the
+       swap, on vdd_cal and off with cal_en, with under 0.2 degree per dB of AM-to-PM.
+     - not fixed yet: the driver gave 40 mV at the gates in the revision above
+   * - R20
+     - At 63 kohm of detector output resistance the low-pass keeps 18% of the
+       previous window, and bit 2 after a 12 degree MSB trial moves its threshold
+       by about 1 degree, which decide cannot see.
+     - blocks a row
+     - Under 1e-3 of the previous window at a hold at every corner, by an
+       equalizing switch across the low-pass outputs where the time constant cannot
+       reach it.
+     - not fixed yet: the revision's equalizer left 6% of the previous window; the
+       lpf bench prints the residue of a step after four clocks
+   * - R21
+     - The nMOS holds track only 0.12 to 0.37 V at ss_cold, while R1 reserves
+       +/-0.4 V around a 0.28 V output.
+     - blocks a row
+     - Bootstrapped nMOS hold switches with half-size dummies, tracking 0.05 to
+       0.55 V at ss_cold.
+     - not fixed yet; the offset bench prints the holds' margin to the preamplifier's
+       linear range over 30 samples
+   * - R22
+     - Two pMOS stages over rppd loads with a constant tail current run from a gain
+       of 34 at -20 C to 18.5 at 85 C.
+     - blocks a row
+     - Loads whose drop tracks the thermal voltage (rsil).
+     - not fixed yet; preamp bench (gain at every corner)
+   * - R23
+     - The step is set by the LO (0.46 to 0.83 ps), not by the 1 ps cap, and covering
+       the coarse states by a calibration at every state and corner would add about
+       290 CPU minutes.
+     - blocks landing
+     - Time is cut by fewer evaluated devices and shorter transients; coarse states
+       at every corner come from the lock bench, and the coarse bench runs lo_path
+       alone at tt.
+     - CI prints each bench's time; README

@@ -115,15 +115,75 @@ Stage 3 weak at coarse 15 (open)
    output falls to 0.6 to 0.8 V p-p at tt against 1.5 to 2.3 V at coarse 0. This
    sets the 1.4 dB amplitude mismatch and the 112 degree coarse shift at tt.
 
+Resistive tripler tail over corners (open)
+   We tried the specification's rppd tail under the emitters, sized as scaled
+   copies of a replica resistor under an npn13G2 at 200 uA (core 28 times and
+   injection 20 times its width). It locked at tt (drift 0.89 degree, start 8.2 ns)
+   and at ss_cold (0.91 degree, 7.0 ns). With the bases below vdd only 0.10 to
+   0.14 V sat across the tail, so the current rose with swing to 10.6 mA a tripler
+   at tt against 6 mA. At ss_hot the core stopped oscillating above band code 6 to
+   8 and the steered path at coarse 15 did not lock at 49.5 GHz, at ff_hot no code
+   from 9 to 15 locked at 42.75 GHz and the lock bench reached its 30 minute limit,
+   and Vbc reached 0.45 V at ss_cold and 49.5 GHz. The tails stay current sources
+   for now, and the departure stands in the review table.
+
+Stage 3 swing over the coarse states (open)
+   Five variants of the phase shifter were simulated: stage 3's coil at 500 and 430
+   pH with smaller units, every coarse unit on stage 2, and more current in stage
+   3. None kept stage 3 within 10% over the states or at 0.6 V p-p at ss_hot. With
+   every unit on stage 2 the range fell to about 50 degrees of input phase and
+   stage 3 still halved its swing, because it does not limit. At ss_hot stage 3
+   carries 0.32 to 0.36 V p-p at coarse 15. lo_path is unchanged.
+
+False lock in the band search
+   A beat whose period matched the 1.4 ns lag between the two phase windows moved
+   only 1.4 degrees between them while the output drifted by 328 degrees. The lock
+   bench now compares a third window at half the lag.
+
+Short band-search runs rejected settling codes
+   The 3.2 ns screening runs held codes that were still settling to the 3 degree
+   criterion of the full run. They now screen at 15 degrees, and only the 12 ns
+   run decides.
+
+Trim
+----
+
 Misleading first trim figures
    Code 0 was measured before lock had settled, and the half-LSB step was taken
-   48 ns apart. The first slot now starts at 5.5 ns and the half-LSB slot sits
-   next to code 0. The half-LSB element still reads 0.015 degree where about 0.5 is
-   expected, and stays open.
+   48 ns apart. The half-LSB slot now sits next to code 0.
 
-Trim LSB of 0.88 degree (open)
-   The unit step is about half the 1.5 degree target, and the end-point INL bows
-   to 0.92 LSB at code 16, with a worst DNL of 0.23 LSB against 0.15.
+Trim LSB of 0.88 degree
+   The unit step of the first bank was about half the 1.5 degree target, and the
+   end-point INL bowed to 0.92 LSB at code 16, with a worst DNL of 0.23 LSB. Every
+   bit is now copies of one unit (a minimum MIM in series with a 2.5 um switch), and
+   the trim bench at tt reads an LSB of 1.41 degrees, a DNL of 0.042 LSB and a
+   half-LSB element of 0.50 LSB (make signoff, 2026-12-20, schematic).
+
+Trim unit switch nodes held a history
+   A switch node floated about 0.2 V below vss after its switch turned off, which
+   gave 0.2 LSB of DNL at code 16. Each unit now has an rppd from its switch node
+   to vss. The rppd's loss falls as units switch on, which also offsets the
+   curvature of stage 1's peaked load. An rhigh there spread the LSB by 35% over
+   corners, so it is an rppd.
+
+Half-LSB element read 0.015 degree
+   Both paths drift by about 0.2 degree a slot for 14 ns after enable, which
+   cancelled the half step, and the element's MIM divider read 0.31 LSB at ss_cold.
+   The first slot now starts at 12.5 ns, and the element is one unit on one side of
+   stage 1, so it follows the unit over corners.
+
+Phase windows of part cycles
+   Windows that did not hold whole cycles put 0.4 degree of ripple into the phase
+   per code. The trim figures now resample each window onto whole cycles.
+
+LSB over corners and coarse states (open)
+   In a bench of the phase shifter alone the bank gives an LSB of 1.41 degrees of
+   output phase at tt and 1.64 at ss_cold, but 1.14 at ff_hot, which is below the
+   plan's 1.2. The trim bench over both paths runs at tt only. With the
+   resistive-tail tripler above it relocked over 0.3 to 0.4 ns after each code
+   step, and the 0.8 ns slots read a DNL of 0.16 LSB. Stage 1's 750 pH coil lets
+   the LSB move by 12.5% from coarse 0 to coarse 1 against the plan's 4%, and 500
+   pH would bring that to 2.4%, but stage 1 is not changed yet.
 
 Calibration core
 ----------------
@@ -184,6 +244,24 @@ Held voltages clip at ss_cold with mismatch (open)
    that some operating points of the offset bench converged only through
    ngspice's transient fallback. The offset_after_swap row stays pending.
 
+Calibration chain toward the specification (open)
+   A revision of the core with a limiting npn13G2 gate driver (2 mA, 390 ohm
+   loads), detector gates biased by a 20 um replica at 20 uA, exactly two pMOS
+   preamplifier stages on rsil loads, bootstrapped hold switches with 1 um dummies
+   and an equalizing switch after each swap edge was simulated in the block
+   benches and the offset bench. K rose from about 5 to 17 mV per radian at ss_cold
+   against 50, with 40 mV of LO at the gates and 22 mV at the channels against 200
+   and 100, because the driver gains only about 1.5 at 49.5 GHz after the tap and
+   swap loss. The driver lags by about 85 degrees, so the plan's RC arm on the
+   direct port gave a quadrature error of -50 degrees, and with both arms
+   high-pass the error is still 10 to 20 degrees. The preamplifier reached a gain
+   of 17 with a 49 MHz bandwidth, and the low-pass kept 6% of the previous window.
+   offset_after_swap read 0.24 degree at ss_cold without mismatch, 10 of 10
+   finished samples within 1 degree on one driver load and 4 of 27 over 1 degree
+   (worst 1.31) with a larger comparator pair, at 2 to 2.3 CPU minutes a sample.
+   The revision was never run in decide or align, so the benches keep the first
+   cut's core.
+
 Benches
 -------
 
@@ -201,5 +279,53 @@ Full search too slow for a 60 minute limit
    With a 0.5 ps step cap and reltol of 1e-4 the whole macro took about 0.41 ps
    a step and 11.6 ms a step, and the 120 ns search had not finished after 60
    minutes. The align and decide decks now cap the step at 1 ps and set reltol
-   to 1e-3, which halves the steps. Both paths share every time step, so their
-   phase difference is not affected.
+   to 1e-3, which halves the steps (see reltol of 1e-3 kept, below).
+
+Controller pin cells took a third of the transistors
+   The co-simulated controller had a kit buffer on every pin, 96 of the 312
+   transistors of the whole circuit, evaluated on every step although they switch
+   only on clock edges. Its outputs now drive through kit inverters (two
+   transistors each against a buffer's four), with the bridge giving inverted
+   levels, and only dec, which comes from the comparator, keeps a receiver. Over
+   20 ns of align at tt this took 11% off the run (1066 s against 1195 s, both
+   under the same load).
+
+XSPICE tightened the time step of align
+   With the d_cosim controller in the circuit ngspice reduces trtol from 7 to 1 for
+   the whole circuit. Over 20 ns of align the step was 0.49 ps with 4.8 Newton
+   iterations, and align cost about twice as much per nanosecond as decide, which
+   has no XSPICE device. align now sets xtrtol to 7, the analog default, in its
+   control section, and a whole align at tt took 35 minutes against 81 under the
+   same load. Both runs ended on trim code 22, but the phase error read 0.08
+   degree with trtol 7 and 0.45 degree with trtol 1, so the time-step control moves
+   align's figure by about 0.4 degree (open).
+
+A killed run reported as 0.1 minute
+   lo_align.bench_times took the log's last write as the end of a run, so an align
+   run stopped at its time-out showed the few seconds of its first lines. A run
+   whose log does not end as a finished ngspice batch run is now counted apart as
+   killed or unfinished, and left out of the CPU minutes.
+
+decide measured symmetry
+   The two paths are equal in the schematic, so alignment sat exactly on a code
+   and the error at the selected code was zero at every corner. The bench now
+   feeds the reference path through about 4 ohm of extra input routing (an rsil
+   strip), which delays it by a few codes and a fraction. At tt alignment then lies
+   between codes 14 and 15, and the selected code 14 is 0.22 degree off.
+
+Single-crossing phases moved with reltol
+   decide read each phase from the last zero crossing in a window. At tt with
+   reltol 1e-3 against 1e-4 the phase at the upper code moved by 0.18 degree
+   (1.07 against 1.25) and the phase per code by 0.06 degree. The interpolation of
+   one crossing on a step of about 0.7 ps is that coarse. decide now reads the
+   49.5 GHz component over 48 output cycles on a uniform grid, which averages the
+   interpolation and drops the tripler's spurs at the drive frequency.
+
+reltol of 1e-3 kept in align and decide
+   The two whole-circuit benches set reltol to 1e-3 over the configuration's 1e-4.
+   decide at tt was run both ways on the same circuit (the first cut's trim bank).
+   The phase error at the lower code read 0.216 and 0.187 degree and at the upper
+   code 1.180 and 1.205 degree (moves of 0.029 and 0.025), both runs chose code 14,
+   and 1e-4 took about 2.3 times the CPU time (45 against 19 minutes). Only the
+   phase per code, read at 7 to 8 ns just after lock to find the bracket, moved
+   more (1.005 against 1.081).

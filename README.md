@@ -29,31 +29,40 @@ cancel. Only hold mismatch and comparator offset remain, divided by the preampli
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the runs named in
-the last column, made on 2026-12-19 while the first cut was built. A figure that misses its
-limit stands in [signoff/pending](signoff/pending) with its reason, and CI prints that list.
+Every figure below comes from the schematic (no block is drawn yet), from one run of
+`make signoff` on 2026-12-20, which runs every configuration as CI does. A figure that misses
+its limit stands in [signoff/pending](signoff/pending) with its reason, and CI prints that list.
 
-| row | limit | figure | corners | run |
-|---|---|---|---|---|
-| align_typical | at most 3 deg | 0.44 deg (reference trim 21, search ends on 22) | tt | `signoff sim signoff/lo_align.toml align --corner tt` |
-| power | at most 80 mW | 59.1 mW | tt | same run |
-| decision | 1 | 1 | tt, ss_cold, ss_hot, ff_hot | `signoff sim signoff/lo_align.toml decide --corner C` |
-| align_every_corner | at most 3 deg | 0 deg | tt, ss_cold, ss_hot, ff_hot | same runs |
-| tripler_lock | at most 2 deg | 0.56, 0.80, 418 (no lock), 1.19 | tt, ss_cold, ss_hot, ff_hot | `signoff sim signoff/lo_align.toml lock --corner C` |
-| tripler_start | at most 10 ns | 6.79, 7.29, 999 (no lock), 8.29 | tt, ss_cold, ss_hot, ff_hot | same runs |
-| offset_after_swap | at most 1 deg | 0.21 without mismatch at tt; at ss_cold 1 of 30 samples within 1 deg (best 0.32), several clipped (999), 7 stopped at the operating point | ss_cold | `signoff sim signoff/lo_align.toml offset --corner tt --samples 0`; the 30 samples from `make test` |
-| cal_current_after_done | at most 5 uA | 0.42 uA | ff_hot | `signoff sim signoff/lo_align.toml idle --corner ff_hot` |
-| calibrated_error, model_yield, model_agreement | | not built yet | | |
-| logic and flow rows | | not built yet | | |
-| amplitude_mismatch (stretch) | at most 0.35 dB | 1.42, 2.52, 11.2, 1.10 | tt, ss_cold, ss_hot, ff_hot | lock runs |
-| coarse_states (stretch) | at most 3 deg | not built yet | | |
+| row | limit | figure | corners |
+|---|---|---|---|
+| align_typical | at most 3 deg | 0.50 deg (reference trim 21, search ends on 22) | tt |
+| power | at most 80 mW | 58.8 mW | tt |
+| decision | 1 | 1 at every corner | tt, ss_cold, ss_hot, ff_hot |
+| align_every_corner | at most 3 deg | 0.71, 0.32, 0.77, 0.49 deg | tt, ss_cold, ss_hot, ff_hot |
+| tripler_lock | at most 2 deg | 0.75, 1.13, no lock, 1.21 deg | tt, ss_cold, ss_hot, ff_hot |
+| tripler_start | at most 10 ns | 8.08, 8.41, 999 (no lock), 8.55 ns | tt, ss_cold, ss_hot, ff_hot |
+| offset_after_swap | at most 1 deg | 2 of 30 samples within 1 deg (best 0.24); 7 samples hit timestep too small at the operating point | ss_cold, 30 samples |
+| cal_current_after_done | at most 5 uA | 0.42 uA | ff_hot |
+| calibrated_error, model_yield, model_agreement | | not built yet | |
+| logic and flow rows | | not built yet | |
+| amplitude_mismatch (stretch) | at most 0.35 dB | 1.49, 2.50, no lock, 1.11 dB | tt, ss_cold, ss_hot, ff_hot |
+| coarse_states (stretch) | at most 3 deg | 65 deg (state 14) | tt |
 
-The decide bench finds the codes that bracket alignment with cal_en high, detects at the
-upper code first, and then measures the selected code with cal_en low. The two paths are equal
-in the schematic, so the selected code equals the reference code and its error is zero at
-every corner; mismatch between the paths is not simulated there yet. At ss_hot the lock
-bench finds no band code that locks, so the decide figures there do not come from a locked
-path.
+The decide bench feeds the reference path through about 4 ohm of extra input routing, so
+alignment falls a few codes and a fraction away from the reference code, as it will between
+real paths. It finds the two codes that bracket alignment with cal_en high, runs a detection at
+the upper code and then at the lower one, and measures both codes with cal_en low. The error
+is that of the code the comparator selects, so it holds the quantization (at most half an
+LSB) and any wrong decision. Phases are read as the 49.5 GHz component over 48 output cycles.
+
+The project's own rows (signoff/lo_align_checks.toml, SIGNOFF PASS in the same run) hold the
+trim bank at tt to an LSB of 1.41 deg of output phase at 49.5 GHz (1.2 to 1.8), a DNL of 0.042
+LSB (under 0.15) and a half-LSB element of 0.50 LSB (0.35 to 0.65), the comparator to 0.68 ns
+for 1 mV at ss_cold, and the low-pass to 58 dB of rejection at twice the LO. The swap loss
+(11.4 dB against 6), the low-pass residue after four clocks (1.0e-3 against 1e-4) and the
+preamplifier gain (23.6 at ff_hot against 25) are printed as stretch rows while they miss.
+doc/corners.rst has the calibration blocks at crossings of the ranges that the locked
+corners leave out.
 
 ## Commands
 
@@ -63,21 +72,23 @@ and the controller co-simulated:
     make align
 
 The tests, which CI runs: the measurement code's pytest tests and `signoff run` on every
-configuration in signoff/:
+configuration in signoff/, side by side, with two cores for the project's own rows and the
+rest for the specification's:
 
     make test
 
-A whole CI run took about 90 minutes on 8 cores: align alone runs about 57 minutes at tt, and
-the bench times are printed at the end of each configuration. This is well past the 30 minutes
-that CI aims at, and shortening align is open work.
+The bench times of each configuration are printed at the end. A whole run of both configurations
+took about 70 minutes on 8 cores on 2026-12-20, with a few other simulations beside it; align
+alone took 39 minutes at tt.
 
 `signoff` is a tool that the project needs. It is installed on the development machines and
 is not part of this repository. Only a run whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-Other targets: `make ctrl` builds the controller's co-simulation library with Verilator, and
-`make long` runs the full search at every corner. Each of those runs takes about an hour, and
-none has been recorded yet, so the item long_runs stands in signoff/pending.
+Other targets: `make ctrl` builds the controller's co-simulation library with Verilator,
+`make long` runs the full search at every corner (about 40 minutes a corner, none recorded
+yet, so the item long_runs stands in signoff/pending), and `make crossings` runs each block's
+shortest bench at the crossed corners of doc/corners.rst.
 
 ## Ports
 
@@ -124,5 +135,5 @@ only leakage from vdd_cal, and coarse[3:0] steers the held trim.
 | lo_align/ | Python measurement code for the benches |
 | models/ | the lumped tank and peaking coil (the PDK has no inductor model) |
 | signoff/ | sign-off configuration, the locked limits (a copy) and the pending list |
-| doc/ | design review, design failures |
-| tests/ | pytest tests of the measurement code |
+| doc/ | design review, design failures, crossed corners |
+| tests/ | pytest tests of the measurement code; tests/cases/ holds the crossed-corner configuration |

@@ -36,3 +36,27 @@ def test_lock_fails_on_a_file_without_the_tail_columns(tmp_path, capsys):
     with pytest.raises(measure.MeasureError):
         post.lock(str(tmp_path), 1.2, 1.2)
     assert "tail" not in capsys.readouterr().out
+
+
+def write_lock_files(folder, tails):
+    """Both lock files, locked sines, with the given (reference, steered) tail currents."""
+    frequency_of = post.LOCK_FILES
+    for (name, frequency), (tail_ref, tail_str) in zip(frequency_of.items(), tails):
+        time = np.arange(0.0, 4e-9, STEP)
+        wave = 0.3 * np.sin(2 * math.pi * frequency * time)
+        stage3 = 0.5 * np.sin(2 * math.pi * frequency / 3 * time)
+        columns = [time, wave, wave, stage3, 0.8 * stage3, np.full_like(time, tail_ref), np.full_like(time, tail_str)]
+        with open(folder / name, "w") as handle:
+            handle.write("time " + " ".join(post.LOCK_COLUMNS + post.LOCK_EXTRA) + "\n")
+            for row in zip(*columns):
+                handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+@pytest.mark.parametrize("tails", [((4e-3, 5e-3), (6e-3, 3e-3)), ((6e-3, 3e-3), (4e-3, 5e-3))])
+def test_lock_prints_the_larger_tail_current_in_either_order(tmp_path, capsys, tails):
+    write_lock_files(tmp_path, tails)
+    post.lock(str(tmp_path), 1.2, 1.2)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["tail_ref_ma"]) == pytest.approx(6.0, abs=0.01)
+    assert float(figures["tail_str_ma"]) == pytest.approx(5.0, abs=0.01)
+    assert float(figures["stage3_spread_pct"]) == pytest.approx(20.0, abs=0.5)

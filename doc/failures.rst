@@ -135,6 +135,13 @@ Stage 3 swing over the coarse states (open)
    stage 3 still halved its swing, because it does not limit. At ss_hot stage 3
    carries 0.32 to 0.36 V p-p at coarse 15. lo_path is unchanged.
 
+Coarse states far from 22.5 degree steps (open)
+   The coarse bench reads up to 65 degrees of error at tt (state 14), and coarse
+   bits 1 to 3 move the phase by only a few degrees each. Each state gets a 1.5 ns
+   slot, and after the larger steps the tripler does not always relock within it,
+   so part of the error is settling. The bench's 0.4 ns window also holds a part
+   cycle.
+
 False lock in the band search
    A beat whose period matched the 1.4 ns lag between the two phase windows moved
    only 1.4 degrees between them while the output drifted by 328 degrees. The lock
@@ -297,8 +304,11 @@ XSPICE tightened the time step of align
    has no XSPICE device. align now sets xtrtol to 7, the analog default, in its
    control section, and a whole align at tt took 35 minutes against 81 under the
    same load. Both runs ended on trim code 22, but the phase error read 0.08
-   degree with trtol 7 and 0.45 degree with trtol 1, so the time-step control moves
-   align's figure by about 0.4 degree (open).
+   degree with trtol 7 and 0.45 degree with trtol 1, and the 49.5 GHz component
+   over the same windows gives 0.07 and 0.45, so this is not the crossing
+   measurement. decide, which has no XSPICE device, moved by only 0.029 and 0.009
+   degree between trtol 7 and 1 at tt. Why align moves by 0.37 degree is not found
+   yet (open).
 
 A killed run reported as 0.1 minute
    lo_align.bench_times took the log's last write as the end of a run, so an align

@@ -30,7 +30,8 @@ cancel. Only hold mismatch and comparator offset remain, divided by the preampli
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet), from one run of
-`make signoff` on 2026-12-20, which runs every configuration as CI does. A figure that misses
+`.ci/run` in a clean clone on 2026-12-20, which runs every configuration. An earlier run of
+`make signoff` on the same circuits gave the same figures. A figure that misses
 its limit stands in [signoff/pending](signoff/pending) with its reason, and CI prints that list.
 
 | row | limit | figure | corners |
@@ -39,13 +40,13 @@ its limit stands in [signoff/pending](signoff/pending) with its reason, and CI p
 | power | at most 80 mW | 58.8 mW | tt |
 | decision | 1 | 1 at every corner | tt, ss_cold, ss_hot, ff_hot |
 | align_every_corner | at most 3 deg | 0.71, 0.32, 0.77, 0.49 deg | tt, ss_cold, ss_hot, ff_hot |
-| tripler_lock | at most 2 deg | 0.75, 1.13, no lock, 1.21 deg | tt, ss_cold, ss_hot, ff_hot |
+| tripler_lock | at most 2 deg | 0.75, 1.13, 656 (no lock), 1.21 deg | tt, ss_cold, ss_hot, ff_hot |
 | tripler_start | at most 10 ns | 8.08, 8.41, 999 (no lock), 8.55 ns | tt, ss_cold, ss_hot, ff_hot |
 | offset_after_swap | at most 1 deg | 2 of 30 samples within 1 deg (best 0.24); 7 samples hit timestep too small at the operating point | ss_cold, 30 samples |
 | cal_current_after_done | at most 5 uA | 0.42 uA | ff_hot |
 | calibrated_error, model_yield, model_agreement | | not built yet | |
 | logic and flow rows | | not built yet | |
-| amplitude_mismatch (stretch) | at most 0.35 dB | 1.49, 2.50, no lock, 1.11 dB | tt, ss_cold, ss_hot, ff_hot |
+| amplitude_mismatch (stretch) | at most 0.35 dB | 1.49, 2.50, 15.7 (no lock), 1.11 dB | tt, ss_cold, ss_hot, ff_hot |
 | coarse_states (stretch) | at most 3 deg | 65 deg (state 14) | tt |
 
 The decide bench feeds the reference path through about 4 ohm of extra input routing, so
@@ -77,9 +78,23 @@ rest for the specification's:
 
     make test
 
-The bench times of each configuration are printed at the end. A whole run of both configurations
-took about 70 minutes on 8 cores on 2026-12-20, with a few other simulations beside it; align
-alone took 39 minutes at tt.
+The bench times of each configuration are printed at the end, and .ci/run prints the whole
+time. The clean-clone run of 2026-12-20 took 72 minutes on 8 cores, with one or two other
+simulations beside it for part of the time, and 345 CPU minutes:
+
+| bench | runs | CPU minutes | longest run, minutes |
+|---|---|---|---|
+| align | 1 | 37.8 | 37.8 |
+| decide | 4 | 85.2 | 24.2 |
+| offset | 30 | 137.2 | 5.6 |
+| lock | 4 | 62.6 | 29.0 |
+| coarse | 1 | 5.4 | 5.4 |
+| idle | 1 | 1.4 | 1.4 |
+| trim (lo_align_checks) | 1 | 13.6 | 13.6 |
+| other block benches (lo_align_checks) | 9 | 2.2 | 1.4 |
+
+align is the longest run, and the 30 offset samples are the largest share. The lock bench at
+ss_hot, where no band code locks, searches every neighbouring code and takes 29 minutes.
 
 `signoff` is a tool that the project needs. It is installed on the development machines and
 is not part of this repository. Only a run whose last line reads SIGNOFF PASS is signed off.

@@ -40,9 +40,9 @@ Results
 
 The calibration core's block benches were run on the schematic of the first cut's core on
 2026-12-20 with `signoff sim tests/cases/crossed_corners.toml swap quad lpf preamp comp
-idle_core --corner ss_cold_bcs,ff_hot_low,ss_hot_high_bcs,ff_hot_wcs -j 1`. The LO path's
-lock bench and the trim bench have not been run at these corners yet, and neither have the
-whole-circuit benches.
+idle_core --corner ss_cold_bcs,ff_hot_low,ss_hot_high_bcs,ff_hot_wcs -j 1`. The lock bench
+ran at ff_hot_low and ss_cold_bcs only (below). The trim bench and the whole-circuit benches
+have not been run at these corners yet.
 
 .. list-table::
    :header-rows: 1
@@ -124,3 +124,25 @@ At ff_hot_low the comparator's first decision after power-up went the wrong way:
 found no rising edge later. Every later decision at +/-1 mV was right, and the strobe search
 put the threshold at +0.31 mV. In a calibration the first strobe decides the MSB, which sees
 over 100 mV, so this is listed and not mended yet.
+
+The lock bench (both LO paths, the reference at coarse 0 and the steered path at coarse 15) ran
+with `signoff sim tests/cases/crossed_corners.toml lock --corner ff_hot_low,ss_cold_bcs -j 1`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 42.75 GHz
+     - 49.5 GHz
+   * - ff_hot_low
+     - locked on band code 10 (phase moved 0.73 degree, 0.18 V)
+     - locked on band code 4 (0.77 degree, 0.36 V)
+   * - ss_cold_bcs
+     - locked on band code 11 (0.45 degree, 0.19 V)
+     - locked on band code 4 (0.53 degree, 0.31 V)
+
+Both paths lock at both band edges at these two crossings. The band code is not the one of the
+locked corner with the same supply, though: at 49.5 GHz ss_cold_bcs needs code 4 where ss_cold
+takes code 1, and codes 0 to 3 did not lock there. The whole-circuit benches pick the band code
+by supply (benches/band_49g5.spice), so they must take it from the lock bench before they run
+at a crossed corner. The drift and start-up figures of these runs were not read.

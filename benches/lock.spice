@@ -104,7 +104,8 @@ let offs[6] = -3
 * A code counts as locked when the phase at f_out holds within 3 degrees between windows
 * and both outputs carry at least 0.15 V of fundamental. The guess gets the full run at once;
 * its neighbours are screened in short runs first, and only a code that passes there gets
-* the full run, to keep the bench inside 15 minutes a corner.
+* the full run. A corner where the guess locks takes about 15 minutes; one where no code
+* locks screens every neighbour and took 29 minutes at ss_hot.
 let minamp = 0.15
 let ifr = 0
 while ifr < 2

@@ -135,6 +135,34 @@ Stage 3 swing over the coarse states (open)
    stage 3 still halved its swing, because it does not limit. At ss_hot stage 3
    carries 0.32 to 0.36 V p-p at coarse 15. lo_path is unchanged.
 
+Tripler drive at ss_hot (open)
+   Short 5 ns copies of the lock bench at ss_hot showed why nothing locks there.
+   At 49.5 GHz stage 3 gives the steered path 0.34 V p-p at coarse 15 against 1.11
+   V on the reference path, the steered tank reaches only 0.39 V p-p, and the core
+   barely sustains the tank on its own, so its amplitude follows the injection. The
+   tripler and buffer tails have 0.13 to 0.17 V across them (bias_tri 0.955 V) and
+   sit in triode, at 5.1 to 5.5 mA of 7.5 and about 4.3 mA of 7. ss_cold has the
+   same currents and locks, so it is the HBT at 85 C that is short. Three kinds of
+   fix were simulated in the lock bench, and none locked at both tt and ss_hot:
+
+   * an npn13G2 CML drive stage with no coarse load between stage 3 and the
+     tripler (4 mA, 28 ohm, 600 fF coupling). With a 600 pH load ss_hot locked
+     (drift 1.30 degree, start 8.18 ns, 0.166 V), but tt and ss_cold stopped with
+     timestep too small in the tripler at 49.5 GHz, where the drive reached 2.1 V
+     p-p and Vbc 0.71 V. With 500 pH tt locked (1.67 degree, 8.81 ns, stage 3
+     spread 24%) and ss_hot did not (code 8 held phase at 0.121 V);
+   * the drive stage at 550 pH with base levels raised (replica resistors 11 and
+     14 um) and a 9 mA buffer. ss_hot locked (1.40 degree, 7.96 ns, 0.172 V), but
+     at tt code 12 drifted 3.2 to 3.5 degrees at 42.75 GHz and codes 11, 13 and 14
+     did not lock;
+   * a MOS limiter inside the tripler (60 to 80 um pair, 3 mA). It gained under 2
+     at 16.5 GHz and the steered tank fell to 0.2 V p-p.
+
+   The drive stage would cost about 10 mW for both paths. It must limit, so that
+   tt gets about half the drive while ss_hot keeps it: a tail current source that
+   stays saturated at ss_hot, on its own gate line, is the next trial. lo_path is
+   unchanged.
+
 Coarse states far from 22.5 degree steps (open)
    The coarse bench reads up to 65 degrees of error at tt (state 14), and coarse
    bits 1 to 3 move the phase by only a few degrees each. Each state gets a 1.5 ns

@@ -22,6 +22,14 @@ $(CTRL_LIB): $(CTRL_RTL)
 		lo_align_ctrl_cosim.v $(ROOT)/rtl/lo_align_ctrl.sv
 	test -f $@
 
+# Calibration core layout, written to build/gds/cal_core.gds
+
+PYTHON_EXE ?= python3
+
+.PHONY: layout
+layout:
+	$(PYTHON_EXE) layout/cal_core.py
+
 # Tests and sign-off
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -32,20 +40,20 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-# The two configurations run side by side, since align alone takes most of the run: the
-# block benches get two cores and the specification's benches the rest.
+# The configurations run side by side, since align alone takes most of the run: the block
+# benches and the drawn core get one core each and the specification's benches the rest.
 CORES := $(shell nproc)
-CHECK_CORES := $(if $(filter 1 2 3,$(CORES)),1,2)
-MAIN_CORES := $(shell echo $$(( $(CORES) > $(CHECK_CORES) ? $(CORES) - $(CHECK_CORES) : 1 )))
+OTHER_CONFIGS := $(words $(filter-out signoff/lo_align.toml,$(CONFIGS)))
+MAIN_CORES := $(shell echo $$(( $(CORES) > $(OTHER_CONFIGS) ? $(CORES) - $(OTHER_CONFIGS) : 1 )))
 
-signoff: ctrl
+signoff: ctrl layout
 	@echo "Unmet rows and parts not built yet (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d'
 	@mkdir -p build/logs
 	@status=0; pids=""; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		cores=$(CHECK_CORES); [ $$name != lo_align ] || cores=$(MAIN_CORES); \
+		cores=1; [ $$name != lo_align ] || cores=$(MAIN_CORES); \
 		signoff run -j $$cores $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \

@@ -9,9 +9,6 @@ lo_align decision at the two trim codes that bracket alignment
 .option reltol=1e-3
 
 * Both LO paths and the calibration core on transistors; the bench plays the controller.
-* A first transient finds the phase per code and the codes that bracket alignment with cal_en
-* high; a second runs one detection at the upper code, one at the lower, then holds each
-* code for 3 ns with cal_en low so the selected one can be measured.
 
 .param f_out=49.5e9
 .param ref_code=10
@@ -92,137 +89,124 @@ xcal_en cal_en cal_en_in vdd_dig vss sg13g2_inv_4
 * measures print to /dev/null, because signoff reads name = value lines as figures
 save v(lo_ref_p) v(lo_ref_n) v(lo_str_p) v(lo_str_n) v(dec)
 
-* phase per code around the reference code, cal_en high; 10 is ref_code above
-alterparam code1 = 10
-alterparam code2 = 12
-alterparam code3 = 12
-alterparam code4 = 12
-alterparam switch1 = 8n
-alterparam switch2 = 30n
-alterparam switch3 = 31n
-alterparam cal_off = 100n
-reset
-tran 1p 14n 0 1p
-
-* Phases are read as the 49.5 GHz component over 48 output cycles (16 input cycles, so the
-* tripler's spurs at the drive frequency drop out) on a uniform grid, not from single
-* crossings, whose interpolation moved by 0.2 degree with reltol.
-linearize v(lo_ref_p) v(lo_ref_n) v(lo_str_p) v(lo_str_n)
-let ref_diff = v(lo_ref_p) - v(lo_ref_n)
-let str_diff = v(lo_str_p) - v(lo_str_n)
-let step = time[1] - time[0]
-let count = floor(48 / (49.5e9 * step) + 0.5)
-let cosine = cos(2 * pi * 49.5e9 * time)
-let sine = sin(2 * pi * 49.5e9 * time)
-let ends = vector(2)
-let ends[0] = floor(8e-9 / step + 0.5) - 1
-let ends[1] = floor(14e-9 / step + 0.5) - 1
-let leads = vector(2)
-let smallest = 1
-let k = 0
-while k < 2
-  let b = ends[k]
-  let a = b - count
-  let zr = mean(ref_diff[a,b] * cosine[a,b]) + j(mean(ref_diff[a,b] * sine[a,b]))
-  let zs = mean(str_diff[a,b] * cosine[a,b]) + j(mean(str_diff[a,b] * sine[a,b]))
-  let lead = ph(zr) - ph(zs)
-  let leads[k] = 180 / pi * (lead - 2 * pi * floor((lead + pi) / (2 * pi)))
-  if 2 * mag(zr) < smallest
-    let smallest = 2 * mag(zr)
+* Pass 1 finds the phase per code around the reference code (10 is ref_code above). Pass 2
+* detects at the upper code, then the lower, then holds each with cal_en low.
+* Pass 1 runs with cal_en low, the state in which alignment counts. With cal_en high the swap
+* hangs the gate driver on one path and the channel arm on the other, which moves their
+* difference by several degrees; the swap cancels that in a detection, but not in a bracket
+* found from cal_en-high phases.
+foreach pass 1 2
+  if $pass = 1
+    alterparam code1 = 10
+    alterparam code2 = 12
+    alterparam code3 = 12
+    alterparam code4 = 12
+    alterparam switch1 = 8n
+    alterparam switch2 = 30n
+    alterparam switch3 = 31n
+    alterparam cal_off = 1p
+    set stop = 14n
+    set window_a = 8e-9
+    set window_b = 14e-9
+  else
+    alterparam code1 = $hi_code
+    alterparam code2 = $lo_code
+    alterparam code3 = $hi_code
+    alterparam code4 = $lo_code
+    alterparam switch1 = 26n
+    alterparam switch2 = 44n
+    alterparam switch3 = 47n
+    alterparam cal_off = 44n
+    set stop = 50n
+    set window_a = 47e-9
+    set window_b = 50e-9
   end
-  if 2 * mag(zs) < smallest
-    let smallest = 2 * mag(zs)
-  end
-  let k = k + 1
-end
-if smallest < 0.05
-  echo "error: an output carries under 50 mV at 49.5 GHz in a measuring window"
-  quit 1
-end
-let lead_a = leads[0]
-let lead_b = leads[1]
-let per_code = (lead_a - lead_b) / 2
-* Without a usable phase per code there is no bracket to test. The bench then reports no
-* decision and a 999 degree error, so both rows fail with a figure.
-if per_code lt 0.2
-  echo "no bracket: phase per trim code $&per_code deg is too small or of the wrong sign"
-  echo "per_code_deg = $&per_code"
-  echo "opposite_signs = 0"
-  echo "error_deg = 999"
-  quit 0
-end
-let code_lo = floor(10 + lead_a / per_code)
-if code_lo lt 0
-  let code_lo = 0
-end
-if code_lo gt 30
-  let code_lo = 30
-end
-let code_hi = code_lo + 1
-set per_code_value = "$&per_code"
-set lo_code = "$&code_lo"
-set hi_code = "$&code_hi"
-destroy all
+  reset
+  tran 1p $stop 0 1p
 
-* detection at the upper code first, then the lower, then each held with cal_en low
-alterparam code1 = $hi_code
-alterparam code2 = $lo_code
-alterparam code3 = $hi_code
-alterparam code4 = $lo_code
-alterparam switch1 = 26n
-alterparam switch2 = 44n
-alterparam switch3 = 47n
-alterparam cal_off = 44n
-reset
-tran 1p 50n 0 1p
-let dec_hi = -1
-let dec_lo = -1
-meas tran dec_hi find v(dec) at=25.9n > /dev/null
-meas tran dec_lo find v(dec) at=43.9n > /dev/null
-if dec_hi lt 0 or dec_lo lt 0
-  echo "error: a decision was not measured"
-  quit 1
-end
-set dec_hi = "$&dec_hi"
-set dec_lo = "$&dec_lo"
-
-* the upper code held from 44 to 47 ns, the lower from 47 to 50 ns, each read over its last ns
-linearize v(lo_ref_p) v(lo_ref_n) v(lo_str_p) v(lo_str_n)
-let ref_diff = v(lo_ref_p) - v(lo_ref_n)
-let str_diff = v(lo_str_p) - v(lo_str_n)
-let step = time[1] - time[0]
-let count = floor(48 / (49.5e9 * step) + 0.5)
-let cosine = cos(2 * pi * 49.5e9 * time)
-let sine = sin(2 * pi * 49.5e9 * time)
-let ends = vector(2)
-let ends[0] = floor(47e-9 / step + 0.5) - 1
-let ends[1] = floor(50e-9 / step + 0.5) - 1
-let leads = vector(2)
-let smallest = 1
-let k = 0
-while k < 2
-  let b = ends[k]
-  let a = b - count
-  let zr = mean(ref_diff[a,b] * cosine[a,b]) + j(mean(ref_diff[a,b] * sine[a,b]))
-  let zs = mean(str_diff[a,b] * cosine[a,b]) + j(mean(str_diff[a,b] * sine[a,b]))
-  let lead = ph(zr) - ph(zs)
-  let leads[k] = 180 / pi * (lead - 2 * pi * floor((lead + pi) / (2 * pi)))
-  if 2 * mag(zr) < smallest
-    let smallest = 2 * mag(zr)
+  if $pass = 2
+    let dec_hi = -1
+    let dec_lo = -1
+    meas tran dec_hi find v(dec) at=25.9n > /dev/null
+    meas tran dec_lo find v(dec) at=43.9n > /dev/null
+    if dec_hi lt 0 or dec_lo lt 0
+      echo "error: a decision was not measured"
+      quit 1
+    end
+    set dec_hi = "$&dec_hi"
+    set dec_lo = "$&dec_lo"
   end
-  if 2 * mag(zs) < smallest
-    let smallest = 2 * mag(zs)
-  end
-  let k = k + 1
-end
-if smallest < 0.05
-  echo "error: an output carries under 50 mV at 49.5 GHz in a measuring window"
-  quit 1
-end
-let lead_hi = leads[0]
-let lead_lo = leads[1]
 
-* dec high keeps the upper code
+  * Phases are read as the 49.5 GHz component over 48 output cycles (16 input cycles, so the
+  * tripler's spurs at the drive frequency drop out) on a uniform grid, not from single
+  * crossings, whose interpolation moved by 0.2 degree with reltol. Each window ends at the
+  * end of a code.
+  linearize v(lo_ref_p) v(lo_ref_n) v(lo_str_p) v(lo_str_n)
+  let ref_diff = v(lo_ref_p) - v(lo_ref_n)
+  let str_diff = v(lo_str_p) - v(lo_str_n)
+  let step = time[1] - time[0]
+  let count = floor(48 / (49.5e9 * step) + 0.5)
+  let cosine = cos(2 * pi * 49.5e9 * time)
+  let sine = sin(2 * pi * 49.5e9 * time)
+  let ends = vector(2)
+  let ends[0] = floor($window_a / step + 0.5) - 1
+  let ends[1] = floor($window_b / step + 0.5) - 1
+  let leads = vector(2)
+  let smallest = 1
+  let k = 0
+  while k < 2
+    let b = ends[k]
+    let a = b - count
+    let zr = mean(ref_diff[a,b] * cosine[a,b]) + j(mean(ref_diff[a,b] * sine[a,b]))
+    let zs = mean(str_diff[a,b] * cosine[a,b]) + j(mean(str_diff[a,b] * sine[a,b]))
+    let lead = ph(zr) - ph(zs)
+    let leads[k] = 180 / pi * (lead - 2 * pi * floor((lead + pi) / (2 * pi)))
+    if 2 * mag(zr) < smallest
+      let smallest = 2 * mag(zr)
+    end
+    if 2 * mag(zs) < smallest
+      let smallest = 2 * mag(zs)
+    end
+    let k = k + 1
+  end
+  if smallest < 0.05
+    echo "error: an output carries under 50 mV at 49.5 GHz in a measuring window"
+    quit 1
+  end
+  let lead_first = leads[0]
+  let lead_second = leads[1]
+  set lead_a = "$&lead_first"
+  set lead_b = "$&lead_second"
+
+  if $pass = 1
+    let per_code = ($lead_a - $lead_b) / 2
+    * Without a usable phase per code there is no bracket to test. The bench then reports no
+    * decision and a 999 degree error, so both rows fail with a figure.
+    if per_code lt 0.2
+      echo "no bracket: phase per trim code $&per_code deg is too small or of the wrong sign"
+      echo "per_code_deg = $&per_code"
+      echo "opposite_signs = 0"
+      echo "error_deg = 999"
+      quit 0
+    end
+    let code_lo = floor(10 + $lead_a / per_code)
+    if code_lo lt 0
+      let code_lo = 0
+    end
+    if code_lo gt 30
+      let code_lo = 30
+    end
+    let code_hi = code_lo + 1
+    set per_code_value = "$&per_code"
+    set lo_code = "$&code_lo"
+    set hi_code = "$&code_hi"
+    destroy all
+  end
+end
+
+* dec high keeps the upper code; the upper code was held first
+let lead_hi = $lead_a
+let lead_lo = $lead_b
 let keep_hi = $dec_hi gt 0.5
 let keep_lo = $dec_lo gt 0.5
 let opposite_signs = keep_hi ne keep_lo

@@ -1,40 +1,101 @@
 Low-pass settling and rejection of twice the LO frequency
-* Driven through the detector, one switch of each pair held at its quiescent gate bias and the other off,
-* and loaded by the preamplifier as in the core.
+* The detector runs at the LO with the gate amplitude that the detector bench measures at ss_cold, behind
+* the source impedances of the gate arm and the channel arm, and is loaded by the
+* preamplifier and both holds as in the core. The equalizer is closed for the first 6 ns, which gives
+* the preamplifier's output at zero input. Two windows follow, each opened by a 1 ns equalizer pulse as
+* a swap edge gives it: at 16 ns the channel phase flips by 180 degrees, at 26 ns it does not. Hold A
+* reads both windows in clocks 3 and 4, so that the difference of its two readings is what a window
+* keeps of the one before, free of pedestal mismatch. Hold B stays open as a load.
+* The channel gets a fifth of its measured 0.051 V, so that a window's level of about 10 mV keeps the
+* preamplifier linear. At full channel swing a 180 degree flip drove its output into the rail, and the
+* residue then compared two clipped readings.
+.param freq=49.5e9 gate_amp=0.21 channel_amp=0.010
 vcal vdd_cal 0 {vdd}
 vbias_supply vdd_bias 0 {vdd}
-vbias bias 0 0.3
-igate vdd_bias gate_bias 5u
+vbias bias 0 0.2
+igate vdd_bias gate_bias 20u
+xgate_decap gate_bias 0 cap_cmim w=4u l=4u
 iref tail_gate 0 20u
 xdiode tail_gate tail_gate vdd_cal vdd_cal sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* 10 mV differential step at 1 ns on the detector's channel side; AC for the transfer
-vstep step 0 dc 0 ac 1 pulse(0 10m 1n 10p 10p 1u 2u)
-erf_p rf_p bias step 0 0.5
-erf_n rf_n bias step 0 -0.5
-xdetector gate_bias 0 rf_p rf_n if_p if_n gate_bias bias 0 cal_pd
-xdut if_p if_n out_p out_n 0 cal_lpf
-xpreamp out_p out_n amplified tail_gate vdd_cal 0 cal_preamp
+* LO stand-ins; the gates through the driver and the gate arm, about 600 Ohm, the channels through
+* the channel arm's 60 Ohm to the bias
+vflip flip 0 pwl(0 1 16n 1 16.05n -1)
+bgate_p gate_src_p gate_bias v = gate_amp*sin(2*pi*freq*time)
+bgate_n gate_src_n gate_bias v = -gate_amp*sin(2*pi*freq*time)
+bchannel_p channel_src_p bias v = channel_amp*v(flip)*cos(2*pi*freq*time)
+bchannel_n channel_src_n bias v = -channel_amp*v(flip)*cos(2*pi*freq*time)
+rgate_p gate_src_p lo_p 600
+rgate_n gate_src_n lo_n 600
+rchannel_p channel_src_p rf_p 60
+rchannel_n channel_src_n rf_n 60
+
+xdetector lo_p lo_n rf_p rf_n if_p if_n gate_bias bias 0 cal_pd
+vequalize equalize 0 pwl(0 {vdd} 6n {vdd} 6.05n 0 16n 0 16.05n {vdd} 17n {vdd} 17.05n 0 26n 0 26.05n {vdd} 27n {vdd} 27.05n 0)
+xdut if_p if_n out_p out_n equalize 0 cal_lpf
+xpreamp out_n out_p amplified tail_gate vdd_cal 0 cal_preamp
+
+vtrack_a track_a 0 pwl(0 {vdd} 20n {vdd} 20.05n 0 24n 0 24.05n {vdd} 30n {vdd} 30.05n 0 34n 0 34.05n {vdd})
+vtrack_b track_b 0 {vdd}
+xhold_a amplified track_a track_a held_a vdd_cal 0 cal_hold
+xhold_b amplified track_b track_b held_b vdd_cal 0 cal_hold
 
 .control
-save v(out_p) v(out_n)
-ac dec 50 1e6 1e11
-let h = abs(v(out_p) - v(out_n))
-let h0 = h[0]
-meas ac f3db when h=h0/sqrt(2) fall=1 > /dev/null
-meas ac h_low find h at=85.5e9 > /dev/null
-meas ac h_high find h at=99e9 > /dev/null
-let rejection = -20*log10((h_low + h_high + abs(h_low - h_high))/2/h0)
-let f3db_mhz = f3db/1e6
-echo "f3db_mhz = $&f3db_mhz"
+save v(if_p) v(if_n) v(out_p) v(out_n) v(amplified) v(held_a) v(held_b)
+tran 0.5p 34.6n 0 1p
+
+* residue: hold A's first window saw the level flip, its second did not, so the difference of the two
+* readings against the window's level is what the equalizer leaves of the window before
+let zero = 0
+let held_flip = 0
+let held_steady = 1
+meas tran zero avg v(amplified) from=5.5n to=5.95n > /dev/null
+meas tran held_flip find v(held_a) at=24.5n > /dev/null
+meas tran held_steady find v(held_a) at=34.5n > /dev/null
+let residue = abs(held_steady - held_flip)/abs(held_steady + held_flip - 2*zero)
+echo "hold_residue = $&residue"
+
+* rejection of twice the LO, differential, from the Fourier component over 20 of its periods at the end
+* of the second window. Each trace first loses the line through its two end values: the output still
+* drifts by about 0.1 mV in that time, which a peak-to-peak reading took for ripple.
+let detector_out = v(if_p) - v(if_n)
+let filtered = v(out_p) - v(out_n)
+let ripple_period = 1/99e9
+let window_start = 34n - 20*ripple_period
+let wt = 2*pi*time/ripple_period
+let in_start = 0
+let in_end = 0
+let out_start = 0
+let out_end = 0
+meas tran in_start find detector_out at=$&window_start > /dev/null
+meas tran in_end find detector_out at=34n > /dev/null
+meas tran out_start find filtered at=$&window_start > /dev/null
+meas tran out_end find filtered at=34n > /dev/null
+let in_flat = detector_out - in_start - (in_end - in_start)*(time - window_start)/(34n - window_start)
+let out_flat = filtered - out_start - (out_end - out_start)*(time - window_start)/(34n - window_start)
+let in_sin = in_flat*sin(wt)
+let in_cos = in_flat*cos(wt)
+let out_sin = out_flat*sin(wt)
+let out_cos = out_flat*cos(wt)
+let in_s = 1e-6
+let in_c = 0
+let out_s = 1
+let out_c = 1
+meas tran in_s integ in_sin from=$&window_start to=34n > /dev/null
+meas tran in_c integ in_cos from=$&window_start to=34n > /dev/null
+meas tran out_s integ out_sin from=$&window_start to=34n > /dev/null
+meas tran out_c integ out_cos from=$&window_start to=34n > /dev/null
+let rejection = 20*log10(sqrt(in_s^2 + in_c^2)/sqrt(out_s^2 + out_c^2))
 echo "rejection_db = $&rejection"
 
-* settling: error 8 ns after the step (4 clocks), against the level at 40 ns
-tran 2p 41n 0 10p
-let out_diff = v(out_p) - v(out_n)
-meas tran v_settle find out_diff at=9n > /dev/null
-meas tran v_final find out_diff at=40n > /dev/null
-let settle_error = abs(v_settle - v_final)/abs(v_final)
-echo "settle_error = $&settle_error"
+* time constant of the first window, from three equally spaced points of the preamplifier output
+let v_1 = 0
+let v_2 = 1
+let v_3 = 3
+meas tran v_1 find v(amplified) at=18n > /dev/null
+meas tran v_2 find v(amplified) at=20n > /dev/null
+meas tran v_3 find v(amplified) at=22n > /dev/null
+let tau_ns = 2/ln(abs((v_2 - v_1)/(v_3 - v_2)))
+echo "tau_ns = $&tau_ns"
 .endc
 .end

@@ -2,36 +2,47 @@ Calibration core offset after port swapping
 .include cells/cal_core.spice
 .include benches/mixer_load.spice
 
-* Three analyses on one mismatch sample, which ngspice keeps across reset.
-* dc: a copy of the preamplifier gives the edges of its linear range.
-* run 1: two bits of the controller's sequence, bit 1 at equal phase and bit 2 with the steered
-* stand-in lagging by step_deg, so the slope comes from the same sample.
-* run 2: LO off, hold A kept, and the bias current ramping by +/-8%, which moves the preamplifier
-* output; hold B samples it and the comparator is strobed every clock. The held difference where dec
-* falls from 1 to 0 is the comparator's threshold.
+* Three runs on one mismatch sample, which ngspice keeps across reset. The netlist of each run is picked
+* by mode, so the short runs leave the LO-rate run with only the core and its sources to evaluate.
+* mode 0: tracking limits of a hold copy on a slow ramp
+* mode 1: the controller's sequence at the LO, bit 1 at equal phase and the first half of bit 2 with the
+*         steered stand-in lagging by step_deg. The LO-rate steps are the whole cost of a sample, so the
+*         slope comes from hold A's move alone, doubled: swapping moves hold B by the same amount the
+*         other way.
+* mode 2: LO off, hold A kept, the bias current ramping so that hold B follows the preamplifier output,
+*         and a strobe every 4 ns. The held difference where dec falls is the comparator's threshold. A
+*         first pass over +/-12% of the bias finds the crossing and a last pass over an eighth of that span
+*         around it resolves it to about 0.5 mV. The extracted core's holds carry a common pedestal of
+*         about 10 mV, which can put the crossing outside +/-12%, so a pass that finds none is repeated
+*         over +/-30% before the last pass.
 
-.param freq=49.5e9 amp=0.11 step_deg=4 search=0
-.param clock=2n edge=50p bit1=12n bit=18n
-.param ramp_start=31.5n ramp_stop=111.5n ramp_span=0.08
+.param mode=1 freq=49.5e9 amp=0.11 step_deg=4
+.param clock=2n edge=50p bit=18n
+.param ramp_start=12n ramp_stop=60n ramp_center=0 ramp_span=0.12
 
-* run 2 timing: hold A tracks 26 to 30 ns; from 32 ns, every 2 ns, hold B tracks for 0.9 ns and the
-* strobe follows 1 ns later, so both holds are open at each decision as in the controller's sequence
-.param a_delay={search ? 26n : bit1+2*clock}
-.param b_delay={search ? 32n : bit1+6*clock}
-.param b_width={search ? 0.9n-edge : 2*clock-edge}
-.param b_period={search ? 2n : bit}
-.param strobe_delay={search ? 33n : bit1+8*clock}
-.param strobe_width={search ? 0.9n-edge : clock-edge}
-.param strobe_period={search ? 2n : bit}
+vdig vdd_dig 0 {vdd_dig}
+vcal vdd_cal 0 {vdd}
+vbias vdd_bias 0 {vdd}
+
+.if (mode == 0)
+
+* hold copy: bootstrap charged for 2 ns, then tracking a slow ramp through 100 Ohm, which lags by under 2 mV
+vtrack_n track_n 0 pwl(0 {vdd} 2n {vdd} {2n+edge} 0)
+vramp ramp 0 pwl(0 0 2.5n 0 82.5n 0.8)
+rramp ramp track_in 100
+xtrack track_in track_n track_n track_out vdd_cal 0 cal_hold
+
+.else
 
 * LO buffer stand-ins, 75 Ohm resistive load of a CML output at vdd - 0.3 V
 * amp = 0.11 gives 0.3 V p-p differential at the ports, the least the core must work from
 * The steered phase steps by -step_deg over 50 ps at the start of bit 2 (more delay, so it lags).
-vphase_step phase_step 0 pwl(0 0 {bit1+bit} 0 {bit1+bit+50p} 1)
-bref_p lo_ref_p 0 v = vdd - 0.3 + amp*(1-search)*sin(2*pi*freq*time)
-bref_n lo_ref_n 0 v = vdd - 0.3 - amp*(1-search)*sin(2*pi*freq*time)
-bstr_p lo_str_p 0 v = vdd - 0.3 + amp*(1-search)*sin(2*pi*freq*time - pi/180*step_deg*v(phase_step))
-bstr_n lo_str_n 0 v = vdd - 0.3 - amp*(1-search)*sin(2*pi*freq*time - pi/180*step_deg*v(phase_step))
+.param lo_on={mode == 1 ? 1 : 0}
+vphase_step phase_step 0 pwl(0 0 {bit} 0 {bit+50p} 1)
+bref_p lo_ref_p 0 v = vdd - 0.3 + amp*lo_on*sin(2*pi*freq*time)
+bref_n lo_ref_n 0 v = vdd - 0.3 - amp*lo_on*sin(2*pi*freq*time)
+bstr_p lo_str_p 0 v = vdd - 0.3 + amp*lo_on*sin(2*pi*freq*time - pi/180*step_deg*v(phase_step))
+bstr_n lo_str_n 0 v = vdd - 0.3 - amp*lo_on*sin(2*pi*freq*time - pi/180*step_deg*v(phase_step))
 rref_p lo_ref_p ref_p 75
 rref_n lo_ref_n ref_n 75
 rstr_p lo_str_p str_p 75
@@ -39,118 +50,181 @@ rstr_n lo_str_n str_n 75
 xload_ref ref_p ref_n mixer_load
 xload_str str_p str_n mixer_load
 
-* supplies
-vcal vdd_cal 0 {vdd}
-vbias vdd_bias 0 {vdd}
-
-* bias block stand-in: nMOS mirror sinking 20 uA from ical, ramped in run 2
-iref vdd_bias sink_gate pwl(0 20u {ramp_start-0.5n} 20u {ramp_start} {20u*(1-search*ramp_span)} {ramp_stop} {20u*(1+search*ramp_span)})
+* bias block stand-in: nMOS mirror sinking 20 uA from ical, ramped in mode 2
+.param ramp_on={mode == 2 ? 1 : 0}
+iref vdd_bias sink_gate pwl(0 20u {ramp_start-0.5n} 20u {ramp_start} {20u*(1+ramp_on*(ramp_center-ramp_span))} {ramp_stop} {20u*(1+ramp_on*(ramp_center+ramp_span))})
 xsink_diode sink_gate sink_gate 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xsink ical sink_gate 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* controller stand-ins, one bit every 18 ns in run 1
-vcal_en cal_en 0 pulse(0 {vdd_dig} 0.1n {edge} {edge} 1u 2u)
-vswap swap 0 pulse(0 {vdd_dig*(1-search)} {bit1+4*clock} {edge} {edge} {5*clock-edge} {bit})
-vhold_a hold_a 0 pulse(0 {vdd_dig} {a_delay} {edge} {edge} {2*clock-edge} {bit+search*1u})
-vhold_b hold_b 0 pulse(0 {vdd_dig} {b_delay} {edge} {edge} {b_width} {b_period})
-vstrobe strobe 0 pulse(0 {vdd_dig} {strobe_delay} {edge} {edge} {strobe_width} {strobe_period})
+* controller stand-ins through kit inverters on vdd_dig, so each source carries the inverse of its pin
+* cal_en is high from the operating point on: the core is settled when bit 1 starts.
+* mode 1: hold A tracks clocks 3-4 and hold B clocks 7-8 of each 9-clock bit, the strobe rises as hold B opens
+* mode 2: hold A tracks 4 to 8 ns; from 12 ns, every 4 ns, hold B tracks for 3 ns, which its own kick on
+*         the preamplifier output needs, and the strobe follows for 0.9 ns
+.param a_delay={2*clock}
+.param a_period={mode == 1 ? bit : 1u}
+.param b_delay={mode == 1 ? 6*clock : 12n}
+.param b_width={mode == 1 ? 2*clock-edge : 3n-edge}
+.param b_period={mode == 1 ? bit : 4n}
+.param strobe_delay={mode == 1 ? 8*clock : 15n}
+.param strobe_width={mode == 1 ? clock-edge : 0.9n-edge}
+.param strobe_period={mode == 1 ? bit : 4n}
+.param swap_on={mode == 1 ? 1 : 0}
+vcal_en_in cal_en_in 0 0
+vswap_in swap_in 0 pulse({vdd_dig} {vdd_dig*(1-swap_on)} {4*clock} {edge} {edge} {5*clock-edge} {bit})
+vhold_a_in hold_a_in 0 pulse({vdd_dig} 0 {a_delay} {edge} {edge} {2*clock-edge} {a_period})
+vhold_b_in hold_b_in 0 pulse({vdd_dig} 0 {b_delay} {edge} {edge} {b_width} {b_period})
+vstrobe_in strobe_in 0 pulse({vdd_dig} 0 {strobe_delay} {edge} {edge} {strobe_width} {strobe_period})
+xcal_en_drive cal_en cal_en_in vdd_dig 0 sg13g2_inv_1
+xswap_drive swap swap_in vdd_dig 0 sg13g2_inv_1
+xhold_a_drive hold_a hold_a_in vdd_dig 0 sg13g2_inv_1
+xhold_b_drive hold_b hold_b_in vdd_dig 0 sg13g2_inv_1
+xstrobe_drive strobe strobe_in vdd_dig 0 sg13g2_inv_1
 
 xdut ref_p ref_n str_p str_n swap hold_a hold_b strobe cal_en dec ical vdd_cal 0 cal_core
+* The operating point with cal_en high found no solution at ss_cold from its default start, so the
+* reference line starts near its level.
+.nodeset v(xdut.tail_gate)=0.65 v(ical)=0.3
 
-* preamplifier copy for its linear range, biased like the core's
-vrange_cm range_cm 0 0.3
-vrange_diff range_diff 0 0
-erange_p range_p range_cm range_diff 0 0.5
-erange_n range_n range_cm range_diff 0 -0.5
-irange_bias range_gate 0 20u
-xrange_diode range_gate range_gate vdd_bias vdd_bias sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrange range_p range_n range_out range_gate vdd_bias 0 cal_preamp
+.endif
 
 .control
-save v(xdut.held_a) v(xdut.held_b) v(dec) v(ref_p) v(ref_n) v(range_out)
-
 * Results are kept as shell variables, since each analysis starts a new plot.
+* A measure that fails leaves its old value, so every figure below starts from a value that fails the row.
 
-* linear range: incremental gain at least 80% of its peak
-dc vrange_diff -0.2 0.2 1m
-let gain = deriv(v(range_out))
-let peak = vecmax(gain)
-let points = length(gain)
+* mode 0: hold tracking limits, where the error stays under 5 mV
+alterparam mode = 0
+reset
+save v(track_in) v(track_out)
+tran 20p 82.5n 0 50p
+let track_error = abs(v(track_out) - v(track_in))
+let track_points = length(track_error)
+let track_low = 1
+let track_high = -1
 let i = 0
-let low_index = -1
-let high_index = -1
-while i < points
-  if gain[i] >= 0.8*peak
-    if low_index < 0
-      let low_index = i
+while i < track_points
+  if time[i] > 3e-9
+    if track_error[i] < 5e-3
+      if v(track_in)[i] < track_low
+        let track_low = v(track_in)[i]
+      end
+      if v(track_in)[i] > track_high
+        let track_high = v(track_in)[i]
+      end
     end
-    let high_index = i
   end
   let i = i + 1
 end
-let out_low = v(range_out)[low_index]
-let out_high = v(range_out)[high_index]
-set out_low = "$&out_low"
-set out_high = "$&out_high"
+set track_low = "$&track_low"
+set track_high = "$&track_high"
 
-* run 1: two bits, the holds read at the rising strobe edge of each bit, where the comparator decides
-tran 0.2p 48.2n 0 1p
+* mode 1: the holds read just before the strobe of bit 1, where the comparator decides, and hold A again
+* once it has opened in bit 2
+alterparam mode = 1
+reset
+save v(xdut.held_a) v(xdut.held_b) v(dec) v(ref_p) v(ref_n)
+* Modes 1 and 2 run at reltol 1e-3. Their operating point with cal_en high failed at 1e-4 at ss_cold, and
+* the held voltages moved by under 1 uV against a run at 1e-4; the transient also saves a tenth of its
+* iterations.
+option reltol=1e-3
+tran 0.2p 26.4n 0 1p
+rusage time
 let lo_diff = v(ref_p) - v(ref_n)
-meas tran lo_swing pp lo_diff from=10n to=12n > /dev/null
-meas tran a1 find v(xdut.held_a) at=27.98n > /dev/null
-meas tran b1 find v(xdut.held_b) at=27.98n > /dev/null
-meas tran dec1 find v(dec) at=30n > /dev/null
-meas tran a2 find v(xdut.held_a) at=45.98n > /dev/null
-meas tran b2 find v(xdut.held_b) at=45.98n > /dev/null
-meas tran dec2 find v(dec) at=48n > /dev/null
+let lo_swing = 0
+let a1 = 1
+let b1 = -1
+let a2 = 1
+let dec1 = 0.5
+meas tran lo_swing pp lo_diff from=2n to=4n > /dev/null
+meas tran a1 find v(xdut.held_a) at=15.98n > /dev/null
+meas tran b1 find v(xdut.held_b) at=15.98n > /dev/null
+meas tran dec1 find v(dec) at=17.9n > /dev/null
+meas tran a2 find v(xdut.held_a) at=26.35n > /dev/null
 let diff1 = a1 - b1
-let diff2 = a2 - b2
-* volts per degree, positive when the lagging steered stand-in pulls A below B
-let slope = (diff1 - diff2)/4
+* volts per degree over the 4 degree step, positive when the lagging steered stand-in pulls A below B
+let slope = 2*(a1 - a2)/4
 let dec_equal = 0
-let dec_lagging = 0
 if dec1 > 0.5
   let dec_equal = 1
-end
-if dec2 > 0.5
-  let dec_lagging = 1
 end
 set a1 = "$&a1"
 set b1 = "$&b1"
 set diff1 = "$&diff1"
 set slope = "$&slope"
 set dec_equal = "$&dec_equal"
-set dec_lagging = "$&dec_lagging"
 set lo_swing = "$&lo_swing"
 
-* run 2: strobe search, no LO; threshold where dec falls from 1 to 0
-alterparam search = 1
-reset
-tran 2p 112n 0 20p
-let threshold = 1
-let found = 0
-let k = 1
-while k < 39
-  let t_before = 33e-9 + 2e-9*(k-1) - 20e-12
-  let t_now = 33e-9 + 2e-9*k - 20e-12
-  let t_dec_before = t_before + 0.95e-9
-  let t_dec_now = t_now + 0.95e-9
-  meas tran a_before find v(xdut.held_a) at=$&t_before > /dev/null
-  meas tran b_before find v(xdut.held_b) at=$&t_before > /dev/null
-  meas tran a_now find v(xdut.held_a) at=$&t_now > /dev/null
-  meas tran b_now find v(xdut.held_b) at=$&t_now > /dev/null
-  meas tran dec_before find v(dec) at=$&t_dec_before > /dev/null
-  meas tran dec_now find v(dec) at=$&t_dec_now > /dev/null
-  if found = 0
-    if dec_before > 0.5
-      if dec_now < 0.5
-        let threshold = (a_before - b_before + a_now - b_now)/2
-        let found = 1
+* mode 2: strobe search, no LO; threshold where dec falls from 1 to 0. Strobe k rises at 11 + 4k ns, and
+* the bias there stands at ramp_center + ramp_span (2 (11 + 4k - 12)/48 - 1).
+alterparam mode = 2
+set center = 0
+set span = 0.12
+set found_any = 0
+set fine = 0.015
+* A last pass that finds no crossing keeps the earlier threshold.
+set threshold = 1
+foreach pass 1 2 3
+  if $pass = 2
+    if $found_any = 1
+      continue
+    end
+    set span = 0.3
+  end
+  alterparam ramp_center = $center
+  alterparam ramp_span = $span
+  reset
+  save v(xdut.held_a) v(xdut.held_b) v(dec)
+  option reltol=1e-3
+  tran 2p 60n 0 20p
+  let found = 0
+  let k = 2
+  while k < 13
+    let t_before = 11e-9 + 4e-9*(k-1) - 20e-12
+    let t_now = 11e-9 + 4e-9*k - 20e-12
+    let t_dec_before = t_before + 0.95e-9
+    let t_dec_now = t_now + 0.95e-9
+    let a_before = 1
+    let b_before = -1
+    let a_now = 1
+    let b_now = -1
+    let dec_before = 0
+    let dec_now = 1
+    meas tran a_before find v(xdut.held_a) at=$&t_before > /dev/null
+    meas tran b_before find v(xdut.held_b) at=$&t_before > /dev/null
+    meas tran a_now find v(xdut.held_a) at=$&t_now > /dev/null
+    meas tran b_now find v(xdut.held_b) at=$&t_now > /dev/null
+    meas tran dec_before find v(dec) at=$&t_dec_before > /dev/null
+    meas tran dec_now find v(dec) at=$&t_dec_now > /dev/null
+    if found = 0
+      if dec_before > 0.5
+        if dec_now < 0.5
+          let threshold = (a_before - b_before + a_now - b_now)/2
+          let crossing = $center + $span*((4*k - 3)/24 - 1)
+          let found = 1
+        end
       end
     end
+    let k = k + 1
   end
-  let k = k + 1
+  if found = 1
+    set threshold = "$&threshold"
+    set center = "$&crossing"
+    if $pass < 3
+      set found_any = 1
+      let fine = $span/8
+      set fine = "$&fine"
+    end
+  end
+  if $pass = 2
+    set span = $fine
+  end
+  if $pass = 1
+    if $found_any = 1
+      set span = $fine
+    end
+  end
 end
+let threshold = $threshold
 
 * figures
 * after_deg: the held difference of bit 1 less the comparator threshold, over the slope. Without a
@@ -161,23 +235,28 @@ if $slope > 0
 end
 let a1 = $a1
 let b1 = $b1
-let out_low = $out_low
-let out_high = $out_high
-let margin_a = (out_high - out_low - abs(2*a1 - out_low - out_high))/2
-let margin_b = (out_high - out_low - abs(2*b1 - out_low - out_high))/2
-let margin = (margin_a + margin_b - abs(margin_a - margin_b))/2
+let track_low = $track_low
+let track_high = $track_high
+let margin_a_low = a1 - track_low
+let margin_a_high = track_high - a1
+let margin_b_low = b1 - track_low
+let margin_b_high = track_high - b1
 let comp = abs(threshold)*1000
 let slope_mv = $slope*1000
+let residual_mv = ($diff1 - threshold)*1000
 echo "after_deg = $&after"
+echo "slope_mv_deg = $&slope_mv"
+echo "residual_mv = $&residual_mv"
 echo "hold_a_v = $a1"
 echo "hold_b_v = $b1"
-echo "margin_v = $&margin"
+echo "margin_a_low_v = $&margin_a_low"
+echo "margin_a_high_v = $&margin_a_high"
+echo "margin_b_low_v = $&margin_b_low"
+echo "margin_b_high_v = $&margin_b_high"
+echo "track_low_v = $track_low"
+echo "track_high_v = $track_high"
 echo "comp_mv = $&comp"
-echo "slope_mv_deg = $&slope_mv"
 echo "dec_equal = $dec_equal"
-echo "dec_lagging = $dec_lagging"
-echo "range_low_v = $out_low"
-echo "range_high_v = $out_high"
 echo "lo_swing_v = $lo_swing"
 .endc
 .end

@@ -1,9 +1,13 @@
 Swap network loss, isolation and tap loading
-* AC on the reference side only; both states and calibration off. Loaded by the quadrature network and detector.
+* AC on the reference side only; both states and calibration off. Loaded by the gate driver, the
+* quadrature arms and the detector.
 .param state=0
 vcal vdd_cal 0 {vdd}
-vbias bias 0 0.3
-igate vdd_cal gate_bias 5u
+vbias bias 0 0.2
+igate vdd_cal gate_bias 20u
+ven_b en_b 0 0
+iref tail_gate 0 20u
+xdiode tail_gate tail_gate vdd_cal vdd_cal sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vlo lo_dc 0 {vdd-0.3}
 vref_p lo_ref_p lo_dc dc 0 ac 0.5
 vref_n lo_ref_n lo_dc dc 0 ac -0.5
@@ -16,7 +20,8 @@ xload_str str_p str_n mixer_load
 vstraight straight 0 {state == 1 ? vdd : 0}
 vcrossed crossed 0 {state == 2 ? vdd : 0}
 xdut ref_p ref_n str_p str_n quad_p quad_n direct_p direct_n straight crossed bias 0 cal_swap
-xquad quad_p quad_n direct_p direct_n lo_p lo_n rf_p rf_n gate_bias bias 0 cal_quad
+xdrive quad_p quad_n drive_p drive_n tail_gate en_b vdd_cal 0 cal_drive
+xquad quad_p quad_n drive_p drive_n direct_p direct_n lo_p lo_n rf_p rf_n gate_bias bias 0 cal_quad
 xdetector lo_p lo_n rf_p rf_n if_p if_n gate_bias bias 0 cal_pd
 .include benches/mixer_load.spice
 

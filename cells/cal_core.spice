@@ -12,34 +12,40 @@ xinv_swap_b_n swap_b swap vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0
 xinv_swap_b_p swap_b swap vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * swap drive, both low while cal_en is low
-* 2u/1u gates drive the 26 fF of four swap switches in about 30 ps
-xnor_straight_na straight swap vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnor_straight_nb straight en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnor_straight_pa nor_straight_mid swap vdd_cal vdd_cal sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnor_straight_pb straight en_b nor_straight_mid vdd_cal sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnor_crossed_na crossed swap_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnor_crossed_nb crossed en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnor_crossed_pa nor_crossed_mid swap_b vdd_cal vdd_cal sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnor_crossed_pb crossed en_b nor_crossed_mid vdd_cal sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 4u/2u gates drive the 60 fF of four swap switches in about 40 ps
+xnor_straight_na straight swap vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnor_straight_nb straight en_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnor_straight_pa nor_straight_mid swap vdd_cal vdd_cal sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=6.68u pd=6.68u
+xnor_straight_pb straight en_b nor_straight_mid vdd_cal sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=6.68u pd=6.68u
+xnor_crossed_na crossed swap_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnor_crossed_nb crossed en_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnor_crossed_pa nor_crossed_mid swap_b vdd_cal vdd_cal sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=6.68u pd=6.68u
+xnor_crossed_pb crossed en_b nor_crossed_mid vdd_cal sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=6.68u pd=6.68u
+
+* equalizer pulse, high for about 1 ns after each swap edge
+* The RC delay reaches the inverter threshold after about 1 ns at every corner, within 25%.
+xswap_delay_r swap swap_rc vss rppd w=0.5u l=38u
+xswap_delay_c swap_rc vss cap_cmim w=7u l=7u
+xinv_late_b_n swap_late_b swap_rc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinv_late_b_p swap_late_b swap_rc vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinv_late_n swap_late swap_late_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinv_late_p swap_late swap_late_b vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* exclusive or as a mux: swap_late_b while swap is high, swap_late while it is low
+xmux_high_n equalize swap swap_late_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmux_high_p equalize swap_b swap_late_b vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmux_low_n equalize swap_b swap_late vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmux_low_p equalize swap swap_late vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * hold drive
-* The dummy gate comes one inverter after the switch gate, so the dummy turns on only after the switch is off.
+* track_n also drives the dummy, which takes back the switch charge as the bootstrapped gate falls.
 xnand_track_a_na track_a_n hold_a nand_track_a_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnand_track_a_nb nand_track_a_mid en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnand_track_a_pa track_a_n hold_a vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnand_track_a_pb track_a_n en vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xinv_track_a_n track_a track_a_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xinv_track_a_p track_a track_a_n vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xinv_dummy_a_n dummy_a track_a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xinv_dummy_a_p dummy_a track_a vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnand_track_b_na track_b_n hold_b nand_track_b_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnand_track_b_nb nand_track_b_mid en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnand_track_b_pa track_b_n hold_b vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnand_track_b_pb track_b_n en vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xinv_track_b_n track_b track_b_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xinv_track_b_p track_b track_b_n vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xinv_dummy_b_n dummy_b track_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xinv_dummy_b_p dummy_b track_b vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * comparator strobe
 * The controller opens hold B on the edge that raises strobe. Four inverters hold the evaluation back
@@ -67,28 +73,29 @@ xconnect tail_gate en ical vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p 
 * 1u is enough to hold the parked line against leakage
 xpark tail_gate en vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* 0.3 V bias of the taps, swap and detector channels
-* three 20 uA units plus the replica's 5 uA into 4.6 kOhm, 0.36 V at tt since the short mirror runs above ratio
-* The whole chain down to the preamplifier gates charges from this node at start-up, so it gets 60 uA to settle within the 4 clocks before bit 1.
+* 0.2 V bias of the taps, swap and detector channels
+* three 20 uA units plus the replica's 20 uA into 2.6 kOhm, 0.25 V at tt since the short mirror runs above
+* ratio. The whole chain down to the preamplifier gates charges from this node at start-up, so it gets
+* 80 uA to settle within the 4 clocks before bit 1.
 xbias_source bias tail_gate vdd_cal vdd_cal sg13_lv_pmos w=6u l=0.13u ng=3 as=1.36p ad=1.36p ps=10u pd=10u
-xbias_load bias vss vss rppd w=1u l=17.5u
+xbias_load bias vss vss rppd w=1u l=9.7u
 * 96 fF against switching kicks from the swap
 xbias_decap bias vss cap_cmim w=8u l=8u
 
-* detector gate bias
-* a quarter unit, 5 uA, into the replica in cal_pd
-xgate_source gate_bias tail_gate vdd_cal vdd_cal sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* Only common mode reaches this node, since the CR arms of the two sides meet here in antiphase.
-* 24 fF, small enough for the 5 uA to charge in a few ns
+* detector gate bias, one unit into the replica in cal_pd
+xgate_source gate_bias tail_gate vdd_cal vdd_cal sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Only common mode reaches this node, since the gate arms of the two sides meet here in antiphase.
 xgate_decap gate_bias vss cap_cmim w=4u l=4u
 
 * signal chain
 xswap ref_p ref_n str_p str_n quad_p quad_n direct_p direct_n straight crossed bias vss cal_swap
-xquad quad_p quad_n direct_p direct_n lo_p lo_n rf_p rf_n gate_bias bias vss cal_quad
+xdrive quad_p quad_n drive_p drive_n tail_gate en_b vdd_cal vss cal_drive
+xquad quad_p quad_n drive_p drive_n direct_p direct_n lo_p lo_n rf_p rf_n gate_bias bias vss cal_quad
 xdetector lo_p lo_n rf_p rf_n if_p if_n gate_bias bias vss cal_pd
-xlowpass if_p if_n filtered_p filtered_n vss cal_lpf
-xpreamp filtered_p filtered_n amplified tail_gate vdd_cal vss cal_preamp
-xhold_a amplified track_a dummy_a held_a vss cal_hold
-xhold_b amplified track_b dummy_b held_b vss cal_hold
+xlowpass if_p if_n filtered_p filtered_n equalize vss cal_lpf
+* The preamplifier inputs are crossed, so that a steered path lagging the reference pulls hold A below hold B.
+xpreamp filtered_n filtered_p amplified tail_gate vdd_cal vss cal_preamp
+xhold_a amplified track_a_n track_a_n held_a vdd_cal vss cal_hold
+xhold_b amplified track_b_n track_b_n held_b vdd_cal vss cal_hold
 xcomparator held_a held_b eval_b dec vdd_cal vss cal_comp
 .ends cal_core

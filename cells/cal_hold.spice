@@ -1,10 +1,26 @@
-* cal_hold: track-and-hold capacitor with dummy switch
-.subckt cal_hold in track track_b out vss
+* cal_hold: bootstrapped track-and-hold with dummy switch
+.subckt cal_hold in track_n dummy out vdd_cal vss
 
-* 6u: about 0.5 kOhm at 0.3 V input and ss_cold, so 4 ns of tracking is over 8 time constants
-xswitch in track out vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=0.68p ps=7.36u pd=3.68u
-* half-size dummy, drain and source on the cap, takes back the switch's channel charge
-xdummy out track_b out vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* bootstrap
+* While holding, the boost capacitor charges to vdd_cal and the switch gate sits at ground. While tracking,
+* the capacitor stands between the input and the switch gate, so the switch sees about 0.7 x vdd_cal of
+* gate drive at any input level.
+* 25 fF against about 10 fF on the gate node. The bottom plate charges from the preamplifier when tracking
+* starts, so a larger capacitor only kicks the preamplifier harder.
+xboost top bottom cap_cmim w=4.1u l=4.1u
+xcharge top gate vdd_cal top sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xground bottom track_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xconnect gate track_n top top sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xfollow bottom gate in vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The cascode keeps the discharge device within vdd_cal while the gate is boosted above it.
+xrelease_cascode gate vdd_cal release vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrelease release track_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* switch and half-size dummy
+* 2u: about 0.6 kOhm, so the 200 fF tracks within 0.2 ns, with little channel charge to cancel
+xswitch in gate out vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdummy out dummy out vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * 200 fF
 xcap out vss cap_cmim w=11.5u l=11.5u
 .ends cal_hold

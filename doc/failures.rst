@@ -294,11 +294,88 @@ Calibration chain toward the specification (open)
    offset_after_swap read 0.24 degree at ss_cold without mismatch, 10 of 10
    finished samples within 1 degree on one driver load and 4 of 27 over 1 degree
    (worst 1.31) with a larger comparator pair, at 2 to 2.3 CPU minutes a sample.
-   The revision was never run in decide or align, so the benches keep the first
-   cut's core.
+   This revision is now the core, with the channel resistor of the layout (0.625
+   by 0.5 um). In decide, with the bracket taken at cal_en low, it decided right at
+   tt, ss_hot and ff_hot and gave one decision at both codes at ss_cold, where
+   alignment lay 0.32 degree from the upper code. Its K of 17 mV per radian is
+   still short of the plan's 50.
+
+Tuned gate driver moved the LO paths between swap states (open)
+   A further revision tuned the driver's loads (0.6 nH across 3.1 kohm, 2.5 mA),
+   biased the tap nodes through 0.35 nH coils and resonated the channel arm with
+   0.5 nH. K rose to 103 to 139 mV per radian, the gates got 0.21 to 0.29 V at every
+   corner and both band edges, and offset_after_swap was met on all 30 samples at
+   ss_cold (worst 0.785 degree). In the whole circuit, though, decide at tt gave the
+   same decision at both codes of the bracket (0.74 and 0.82 degree from
+   alignment). The quadrature port (driver input) and the direct port (resonant
+   arm) load the LO outputs so differently that each output moved 14 to 18 degrees
+   between swap states, against 0.1 to 2 degrees for the first revision. With the
+   channel coil replaced by a resistor the move fell to 2.1 degrees, but K fell to
+   20 mV per radian and decide still gave one decision at both codes (0.71 and 0.81
+   degree), so the unequal loads are not the whole cause. The revision is kept off
+   the core. A second driver on the direct port, which gives both ports the same
+   load, is the next trial.
+
+Calibration core layout
+-----------------------
+
+Kit n-tap failed NBL.a
+   The kit's ntap1 cell draws its buried layer too narrow for the deck. The core's
+   n-taps are drawn in the script.
+
+DRC by-products of placement
+   Placement and folded resistor lengths left shapes off the 10 nm grid, the
+   HBT's base via sat too close to the emitter's Metal2, and short tracks broke
+   the minimum-area rules (M1.d, M3.d, M4.d). Coordinates are snapped to the grid,
+   the base via sits below the base contact, and pads and spines are longer.
+
+Channel resistor shorter than the kit draws
+   The channel arm's rppd of 0.5 by 0.4 um is under the kit's shortest body
+   (Rppd.e), so LVS failed on it. It is now 0.625 by 0.5 um, the same 0.8 squares,
+   in the schematic and the layout.
+
+Wiring capacitance set the offset
+   The first placement put 50 to 150 fF on many nets, and the holds differed by 43
+   mV at equal phase on the extracted core (5.8 degree at ss_cold). Reordered rows,
+   Metal4 runs over one of the net's own pins, free tracks beside the holds'
+   boosted nodes, equal tap columns and equal spacing of the comparator outputs
+   brought most nets to 10 to 30 fF and the held difference to -0.56 mV.
+
+Comparator threshold outside the offset bench's search
+   The extracted holds carry a common pedestal of about 11 mV (the schematic's is
+   -0.3 mV), which moved hold A just outside the bench's +/-12% strobe search at
+   ss_cold, and offset_after_swap read 118 degree. The bench now repeats a pass
+   that finds no crossing over +/-30%.
+
+Extracted core loses slope at tt (open)
+   On the extracted core the slope at tt fell from 8.8 to 3.1 mV per degree, and
+   both holds sit about 60 mV above the schematic's at tt and ss_cold. The row on
+   the core alone read 1.056 degree at ss_cold and 6.16 at tt. Fewer segments in the
+   preamplifier's rsil loads made both corners worse (1.96 and 6.77), so the cause
+   is not their contacts. It stays open, and the row stands in signoff/pending.
+
+Hold capacitors not in common centroid (open)
+   The two hold capacitors are single instances side by side, while their switches
+   and dummies are interleaved A B B A.
+
+Extracted core too slow for the whole-circuit benches (open)
+   The offset bench takes 11 to 12 CPU minutes a run on the extracted core against
+   2.4 on the schematic. At 30 samples that is more than CI can hold, so decide and
+   offset in signoff/lo_align.toml still simulate the schematic core.
 
 Benches
 -------
+
+Bracket of the decide bench found with cal_en high
+   The decide bench found the two codes that bracket alignment from phases taken
+   with cal_en high. With the tuned-driver revision the two ports' loads moved the
+   paths' difference by several degrees between cal_en high and low, and the
+   bracket missed alignment by about 3.5 codes (5.4 and 7.0 degree at the two
+   codes). The bracket now comes from phases with cal_en low, the state in which
+   alignment counts. Rerun at tt with the first cut's core, the corrected bench
+   put the bracket at codes 12 and 13 (0.71 and 0.80 degree from alignment), and
+   that core gave the same decision at both. Its decision of 1 at every corner in
+   the earlier runs was on a bracket taken with cal_en high.
 
 Trim lines of the decide bench at half supply
    The bench's trim drivers named vdd_dig and vss inside their subcircuit

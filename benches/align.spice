@@ -51,7 +51,9 @@ xr4 r4 tie_source level={vdd_dig}
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+* Fifteen digits, because steps near the controller's edges come closer than the 1 fs that nine
+* digits resolve, and the measurement code refuses a time that does not increase.
+option numdgt=15
 save v(lo_ref_p) v(lo_ref_n) v(lo_str_p) v(lo_str_n) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 + i(vvdd) i(vvdd_cal) i(vvdd_dig)
 tran 1p 115n 0 1p

@@ -91,10 +91,8 @@ save v(lo_ref_p) v(lo_ref_n) v(lo_str_p) v(lo_str_n) v(dec)
 
 * Pass 1 finds the phase per code around the reference code (10 is ref_code above). Pass 2
 * detects at the upper code, then the lower, then holds each with cal_en low.
-* Pass 1 runs with cal_en low, the state in which alignment counts. With cal_en high the swap
-* hangs the gate driver on one path and the channel arm on the other, which moves their
-* difference by several degrees; the swap cancels that in a detection, but not in a bracket
-* found from cal_en-high phases.
+* Pass 1 runs with cal_en high, because the detector compares against the reference path with
+* its half-LSB element on, which moves the bracket by half a code from the cal_en-low one.
 foreach pass 1 2
   if $pass = 1
     alterparam code1 = 10
@@ -104,7 +102,7 @@ foreach pass 1 2
     alterparam switch1 = 8n
     alterparam switch2 = 30n
     alterparam switch3 = 31n
-    alterparam cal_off = 1p
+    alterparam cal_off = 100n
     set stop = 14n
     set window_a = 8e-9
     set window_b = 14e-9

@@ -4,6 +4,8 @@
 * The detector's output resistance is the first resistor, and the junctions on its output the first
 * capacitor. No capacitor is added there: the detector then averages the channel voltage rather than its
 * current, which gives about twice the gain. The preamplifier's gates are the second capacitor.
+* 2.3 kOhm. 7 kOhm rejected twice the LO by 52 dB against 42, but left 3.3 to 3.8% of the previous
+* window at a hold against 1.4 to 1.8%, and every decision carries that residue.
 xr2_p in_p out_p vss rppd w=0.5u l=3.8u
 xr2_n in_n out_n vss rppd w=0.5u l=3.8u
 

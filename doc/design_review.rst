@@ -142,7 +142,8 @@ Revision after the first cut
 
 The first cut was read cell by cell against the plan and its bench results, and the plan was
 revised. A reviewer who had only the specification and the revised plan then worked cases
-through it and added R19 to R23.
+through it and added R19 to R23. The state in the last column is from the block benches of
+the clean-clone CI run of 2026-12-20 (commit 36682d2), on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -161,17 +162,21 @@ through it and added R19 to R23.
      - Gates biased at threshold by a replica at low current density, at least 0.2 V
        of LO at the gates and 0.1 V at the channels; the detector's output
        resistance is the low-pass's first resistor.
-     - not fixed yet: a revision with the gate driver of R19 reached 17 mV per
-       radian at ss_cold in block benches and stays off the benches (doc/failures.rst);
-       the offset bench prints the slope, 3 to 6 mV per degree in the first cut
+     - partly fixed: the gates sit at threshold by a 20 um replica and the
+       detector's output resistance is the low-pass's first resistor, but K is 12.6
+       to 16.9 mV per radian at the worse band edge (tt, ss_cold, ff_hot), because
+       the gates get 39 to 46 mV of LO; detector bench (detector_gain, stretch), offset
+       bench (slope)
    * - R14
      - Three preamplifier stages where the specification names two, and a first
        pair whose 3.5 mV offset times a gain of 36 clips the holds at ss_cold.
      - blocks a row
      - Two resistively loaded stages with a gain of about 25, the first pair sized
        for offset.
-     - not fixed yet (the same revision); preamp_gain in lo_align_checks (stretch);
-       offset bench (margin to clipping over 30 samples)
+     - partly fixed: two pMOS stages on rsil loads, but a gain of 17.2 at tt, 11.9
+       at ss_cold and 15.1 at ff_hot against 20 to 32; preamp bench (preamp_gain,
+       preamp_offset, stretch), offset bench (each hold's margin to its tracking
+       limit over 30 samples)
    * - R15
      - The tripler's tail became an nMOS current source where the specification
        names a resistive tail.
@@ -212,7 +217,10 @@ through it and added R19 to R23.
      - blocks a row
      - A limiting npn13G2 CML driver (cal_drive) on the quadrature port after the
        swap, on vdd_cal and off with cal_en, with under 0.2 degree per dB of AM-to-PM.
-     - not fixed yet: the driver gave 40 mV at the gates in the revision above
+     - partly fixed: cal_drive is in the core, on vdd_cal and off with cal_en, but
+       its resistive loads give only 39 to 46 mV at the gates; a tuned-load driver
+       reached 0.21 to 0.29 V and moved the LO paths between swap states
+       (doc/failures.rst); detector bench (gate_amplitude, driver_am_pm, stretch)
    * - R20
      - At 63 kohm of detector output resistance the low-pass keeps 18% of the
        previous window, and bit 2 after a 12 degree MSB trial moves its threshold
@@ -221,22 +229,25 @@ through it and added R19 to R23.
      - Under 1e-3 of the previous window at a hold at every corner, by an
        equalizing switch across the low-pass outputs where the time constant cannot
        reach it.
-     - not fixed yet: the revision's equalizer left 6% of the previous window; the
-       lpf bench prints the residue of a step after four clocks
+     - partly fixed: the equalizing switch is in the core, and 1.4 to 1.8% of the
+       previous window is left at a hold (ss_cold, ff_hot); lpf bench
+       (lowpass_residue, stretch)
    * - R21
      - The nMOS holds track only 0.12 to 0.37 V at ss_cold, while R1 reserves
        +/-0.4 V around a 0.28 V output.
      - blocks a row
      - Bootstrapped nMOS hold switches with half-size dummies, tracking 0.05 to
        0.55 V at ss_cold.
-     - not fixed yet; the offset bench prints the holds' margin to the preamplifier's
-       linear range over 30 samples
+     - fixed: bootstrapped switches with half-size dummies track 0.005 to 0.80 V at
+       tt, ss_cold and ff_hot; preamp bench (hold_tracking_low, hold_tracking_high,
+       hold_mismatch, hold_droop), offset bench (margins over 30 samples)
    * - R22
      - Two pMOS stages over rppd loads with a constant tail current run from a gain
        of 34 at -20 C to 18.5 at 85 C.
      - blocks a row
      - Loads whose drop tracks the thermal voltage (rsil).
-     - not fixed yet; preamp bench (gain at every corner)
+     - partly fixed: rsil loads, but the gain runs from 11.9 to 17.2 over tt,
+       ss_cold and ff_hot; preamp bench (preamp_gain, stretch)
    * - R23
      - The step is set by the LO (0.46 to 0.83 ps), not by the 1 ps cap, and covering
        the coarse states by a calibration at every state and corner would add about

@@ -295,26 +295,32 @@ Calibration chain toward the specification (open)
    finished samples within 1 degree on one driver load and 4 of 27 over 1 degree
    (worst 1.31) with a larger comparator pair, at 2 to 2.3 CPU minutes a sample.
    This revision is now the core, with the channel resistor of the layout (0.625
-   by 0.5 um). In decide, with the bracket taken at cal_en low, it decided right at
-   tt, ss_hot and ff_hot and gave one decision at both codes at ss_cold, where
-   alignment lay 0.32 degree from the upper code. Its K of 17 mV per radian is
-   still short of the plan's 50.
+   by 0.5 um). Its K of 17 mV per radian is still short of the plan's 50.
+
+Preamplifier at ss_cold (open)
+   The revised preamplifier gains 11.9 at ss_cold against 17.2 at tt, and its DC
+   sweep there reads a linear half range of only 16 mV above an output of 0.26 V.
+   Every point of that sweep converged only through ngspice's transient fallback,
+   so the preamp bench takes about 8 CPU minutes at ss_cold against seconds at tt.
+   Whether the second stage sits near cut-off there or the sweep misreads is not
+   settled yet.
 
 Tuned gate driver moved the LO paths between swap states (open)
    A further revision tuned the driver's loads (0.6 nH across 3.1 kohm, 2.5 mA),
    biased the tap nodes through 0.35 nH coils and resonated the channel arm with
    0.5 nH. K rose to 103 to 139 mV per radian, the gates got 0.21 to 0.29 V at every
    corner and both band edges, and offset_after_swap was met on all 30 samples at
-   ss_cold (worst 0.785 degree). In the whole circuit, though, decide at tt gave the
-   same decision at both codes of the bracket (0.74 and 0.82 degree from
-   alignment). The quadrature port (driver input) and the direct port (resonant
-   arm) load the LO outputs so differently that each output moved 14 to 18 degrees
-   between swap states, against 0.1 to 2 degrees for the first revision. With the
-   channel coil replaced by a resistor the move fell to 2.1 degrees, but K fell to
-   20 mV per radian and decide still gave one decision at both codes (0.71 and 0.81
-   degree), so the unequal loads are not the whole cause. The revision is kept off
-   the core. A second driver on the direct port, which gives both ports the same
-   load, is the next trial.
+   ss_cold (worst 0.785 degree). The quadrature port (driver input) and the direct
+   port (resonant arm) load the LO outputs so differently, though, that each output
+   moved 14 to 18 degrees between swap states, against 0.1 to 2 degrees for the
+   first revision. In decide at tt the two trial codes then sat 5.4 and 7.0 degrees
+   from alignment with cal_en low and got the same decision. The decide bench takes
+   its bracket in the straight swap state only, which carries half of that move, so
+   the bracket was wrong for this core (see the decide bracket below). A second
+   driver on the direct port gave both ports the same load (0.2 to 1.0 degree
+   between states) and K of 60 to 70, but its quadrature error reached 11.6 degrees
+   at ss_cold and 4 of 30 samples missed 1 degree (worst 3.78). Both revisions are
+   kept off the core.
 
 Calibration core layout
 -----------------------
@@ -366,16 +372,16 @@ Extracted core too slow for the whole-circuit benches (open)
 Benches
 -------
 
-Bracket of the decide bench found with cal_en high
-   The decide bench found the two codes that bracket alignment from phases taken
-   with cal_en high. With the tuned-driver revision the two ports' loads moved the
-   paths' difference by several degrees between cal_en high and low, and the
-   bracket missed alignment by about 3.5 codes (5.4 and 7.0 degree at the two
-   codes). The bracket now comes from phases with cal_en low, the state in which
-   alignment counts. Rerun at tt with the first cut's core, the corrected bench
-   put the bracket at codes 12 and 13 (0.71 and 0.80 degree from alignment), and
-   that core gave the same decision at both. Its decision of 1 at every corner in
-   the earlier runs was on a bracket taken with cal_en high.
+Bracket of the decide bench taken with cal_en low
+   For a few runs on 2026-12-20 the decide bench took its bracket from phases with
+   cal_en low. That leaves out the reference path's half-LSB element, which is on
+   while cal_en is high and moves the detector's threshold by half a code, so
+   whenever alignment sat in the upper half of a code both trial codes had to get
+   the same decision. The first cut's core did so at tt (codes 12 and 13, 0.71 and
+   0.80 degree), and the revised core at ss_cold (codes 11 and 12). The bracket is
+   taken with cal_en high again. It is still taken in the straight swap state
+   only, so a core whose ports load the paths unequally needs the bracket averaged
+   over both states.
 
 Trim lines of the decide bench at half supply
    The bench's trim drivers named vdd_dig and vss inside their subcircuit

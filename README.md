@@ -14,9 +14,9 @@ successive-approximation controller sets a 5-bit trim on the steered path's firs
  (50 ohm, shared) +-- ps_stage x3 --- ilft --- lo_buffer --|--+------------> lo_str_p/n
                       ^ coarse_eff[3:0], trim[4:0]         |  |
                       |                                    v  v   (cap_cmim taps)
-                      |    cal_swap --> cal_quad --> cal_pd --> cal_lpf --> cal_preamp
-                      |                                                        |
-                      |    cal_comp <-- cal_hold (A, B) <--------------------------+
+                      |    cal_swap --> cal_drive, cal_quad --> cal_pd --> cal_lpf --> cal_preamp
+                      |                                                                   |
+                      |    cal_comp <-- cal_hold (A, B) <---------------------------------+
                       |        |
                       +--- lo_align_ctrl (SAR, swap, holds, strobe, cal_en, done) <-- clk, reset_n, enable
 ```
@@ -29,41 +29,53 @@ cancel. Only hold mismatch and comparator offset remain, divided by the preampli
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from one run of
-`.ci/run` in a clean clone on 2026-12-20, which runs every configuration. An earlier run of
-`make signoff` on the same circuits gave the same figures. A figure that misses
-its limit stands in [signoff/pending](signoff/pending) with its reason, and CI prints that list.
+The calibration core is drawn (layout/cal_core.py) and has its own sign-off configuration,
+signoff/cal_core.toml, with DRC, LVS and one row on its extracted netlist. The whole-circuit
+benches of signoff/lo_align.toml still simulate the core's schematic, so every figure in the
+first table comes from the schematic. The figures are from one run of `.ci/run` in a clean
+clone on 2026-12-20 (commit 36682d2), which runs every configuration, except decision and
+align_every_corner. That run's decide bench took its bracket with cal_en low, which leaves out
+the reference path's half-LSB element (doc/failures.rst), so those two rows come from
+`signoff sim signoff/lo_align.toml decide --corner C` runs of the corrected bench on the same
+day. A figure that misses its limit stands in [signoff/pending](signoff/pending) with its
+reason, and CI prints that list. In the same run signoff/cal_core.toml ended SIGNOFF FAIL,
+because its pending row did not cover the item offset_after_swap/schematic, and the row has
+been widened since.
 
 | row | limit | figure | corners |
 |---|---|---|---|
-| align_typical | at most 3 deg | 0.50 deg (reference trim 21, search ends on 22) | tt |
-| power | at most 80 mW | 58.8 mW | tt |
-| decision | 1 | 1 at every corner | tt, ss_cold, ss_hot, ff_hot |
-| align_every_corner | at most 3 deg | 0.71, 0.32, 0.77, 0.49 deg | tt, ss_cold, ss_hot, ff_hot |
-| tripler_lock | at most 2 deg | 0.75, 1.13, 656 (no lock), 1.21 deg | tt, ss_cold, ss_hot, ff_hot |
-| tripler_start | at most 10 ns | 8.08, 8.41, 999 (no lock), 8.55 ns | tt, ss_cold, ss_hot, ff_hot |
-| offset_after_swap | at most 1 deg | 2 of 30 samples within 1 deg (best 0.24); 7 samples hit timestep too small at the operating point | ss_cold, 30 samples |
-| cal_current_after_done | at most 5 uA | 0.42 uA | ff_hot |
+| align_typical | at most 3 deg | 0.47 deg (reference trim 21, search ends on 22) | tt |
+| power | at most 80 mW | 61.4 mW | tt |
+| decision | 1 | 1 at ss_hot with the corrected bench, the other corners not finished; 1, 0, 1, 1 with the cal_en-low bracket | tt, ss_cold, ss_hot, ff_hot |
+| align_every_corner | at most 3 deg | 0.78 deg at ss_hot with the corrected bench; 0.80, 0.32, 0.78, 0.73 deg with the cal_en-low bracket | tt, ss_cold, ss_hot, ff_hot |
+| tripler_lock | at most 2 deg | 0.51, 1.03, no lock, 1.16 deg | tt, ss_cold, ss_hot, ff_hot |
+| tripler_start | at most 10 ns | 7.23, 8.02, no lock, 8.39 ns | tt, ss_cold, ss_hot, ff_hot |
+| offset_after_swap | at most 1 deg | 27 of 30 samples within 1 deg (worst 1.64) | ss_cold, 30 samples |
+| cal_current_after_done | at most 5 uA | 2.95 uA | ff_hot |
 | calibrated_error, model_yield, model_agreement | | not built yet | |
 | logic and flow rows | | not built yet | |
-| amplitude_mismatch (stretch) | at most 0.35 dB | 1.49, 2.50, 15.7 (no lock), 1.11 dB | tt, ss_cold, ss_hot, ff_hot |
-| coarse_states (stretch) | at most 3 deg | 65 deg (state 14) | tt |
+| amplitude_mismatch (stretch) | at most 0.35 dB | 1.48, 2.52, no lock, 1.14 dB | tt, ss_cold, ss_hot, ff_hot |
+| coarse_states (stretch) | at most 3 deg | 67 deg | tt |
 
 The decide bench feeds the reference path through about 4 ohm of extra input routing, so
 alignment falls a few codes and a fraction away from the reference code, as it will between
-real paths. It finds the two codes that bracket alignment with cal_en high, runs a detection at
-the upper code and then at the lower one, and measures both codes with cal_en low. The error
-is that of the code the comparator selects, so it holds the quantization (at most half an
-LSB) and any wrong decision. Phases are read as the 49.5 GHz component over 48 output cycles.
+real paths. It finds the two codes that bracket alignment from phases taken with cal_en high,
+so that the reference path's half-LSB element is on as in a detection, runs a detection at the
+upper code and then at the lower one, and measures both codes with cal_en low. The error is that of the code the comparator selects, so it holds the
+quantization (at most half an LSB) and any wrong decision. Phases are read as the 49.5 GHz
+component over 48 output cycles.
 
-The project's own rows (signoff/lo_align_checks.toml, SIGNOFF PASS in the same run) hold the
-trim bank at tt to an LSB of 1.41 deg of output phase at 49.5 GHz (1.2 to 1.8), a DNL of 0.042
-LSB (under 0.15) and a half-LSB element of 0.50 LSB (0.35 to 0.65), the comparator to 0.68 ns
-for 1 mV at ss_cold, and the low-pass to 58 dB of rejection at twice the LO. The swap loss
-(11.4 dB against 6), the low-pass residue after four clocks (1.0e-3 against 1e-4) and the
-preamplifier gain (23.6 at ff_hot against 25) are printed as stretch rows while they miss.
-doc/corners.rst has the calibration blocks at crossings of the ranges that the locked
-corners leave out.
+The drawn core (signoff/cal_core.toml, same run) is 118.6 by 479.6 um, has no DRC error and
+matches its schematic in LVS, and the planted layout fault (one swap switch drawn 10 um wide
+instead of 12) is caught by LVS. Its row, offset after swapping on the extracted core alone,
+reads CORE_27 of 30 samples within 1 deg (worst 1.64), so it stands in signoff/pending.
+
+The project's own rows (signoff/lo_align_checks.toml, same run) hold the trim bank at tt to an
+LSB of 1.60 deg of output phase at 49.5 GHz (1.2 to 1.8), a DNL of 0.079 LSB (under 0.15)
+and a half-LSB element of 0.44 LSB (0.35 to 0.65), and the comparator to 0.68 ns for 1 mV
+at ss_cold. The plan's block budgets for the detector, the preamplifier, the low-pass and the
+holds are rows there too, stretch while they miss. doc/corners.rst has the calibration blocks
+and the trim bank at crossings of the ranges that the locked corners leave out.
 
 ## Commands
 
@@ -72,9 +84,9 @@ and the controller co-simulated:
 
     make align
 
-The tests, which CI runs: the measurement code's pytest tests and `signoff run` on every
-configuration in signoff/, side by side, with two cores for the project's own rows and the
-rest for the specification's:
+The tests, which CI runs: the measurement code's pytest tests, the core's layout, and
+`signoff run` on every configuration in signoff/, side by side, with one core each for the
+project's own rows and the drawn core and the rest for the specification's:
 
     make test
 
@@ -101,6 +113,8 @@ is not part of this repository. Only a run whose last line reads SIGNOFF PASS is
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Other targets: `make ctrl` builds the controller's co-simulation library with Verilator,
+`make layout` draws the calibration core into build/gds/cal_core.gds with the kit's Python
+($PYTHON_EXE, which has the klayout module),
 `make long` runs the full search at every corner (about 40 minutes a corner, none recorded
 yet, so the item long_runs stands in signoff/pending), and `make crossings` runs each block's
 shortest bench at the crossed corners of doc/corners.rst.
@@ -149,6 +163,7 @@ only leakage from vdd_cal, and coarse[3:0] steers the held trim.
 | benches/ | ngspice decks of the benches that signoff runs |
 | lo_align/ | Python measurement code for the benches |
 | models/ | the lumped tank and peaking coil (the PDK has no inductor model) |
+| layout/ | the klayout.db script that draws the calibration core, and the one that renders doc/cal_core_layout.png |
 | signoff/ | sign-off configuration, the locked limits (a copy) and the pending list |
 | doc/ | design review, design failures, crossed corners |
-| tests/ | pytest tests of the measurement code; tests/cases/ holds the crossed-corner configuration |
+| tests/ | pytest tests of the measurement code; tests/cases/ holds the crossed-corner configuration, tests/faults/ the planted faults |

@@ -91,8 +91,10 @@ project's own rows and the drawn core and the rest for the specification's:
     make test
 
 The bench times of each configuration are printed at the end, and .ci/run prints the whole
-time. The clean-clone run of 2026-12-20 took 72 minutes on 8 cores, with one or two other
-simulations beside it for part of the time, and 345 CPU minutes:
+time. The table below is from the earlier clean-clone run of 2026-12-20 (commit 0e6bba0,
+first cut's core), which took 72 minutes on 8 cores, with one or two other simulations beside
+it for part of the time, and 345 CPU minutes. The run of commit 36682d2 had not printed its
+times when this was written:
 
 | bench | runs | CPU minutes | longest run, minutes |
 |---|---|---|---|

@@ -46,8 +46,8 @@ been widened since.
 |---|---|---|---|
 | align_typical | at most 3 deg | 0.47 deg (reference trim 21, search ends on 22) | tt |
 | power | at most 80 mW | 61.4 mW | tt |
-| decision | 1 | 1 at ss_hot with the corrected bench, the other corners not finished; 1, 0, 1, 1 with the cal_en-low bracket | tt, ss_cold, ss_hot, ff_hot |
-| align_every_corner | at most 3 deg | 0.78 deg at ss_hot with the corrected bench; 0.80, 0.32, 0.78, 0.73 deg with the cal_en-low bracket | tt, ss_cold, ss_hot, ff_hot |
+| decision | 1 | 1 at every corner with the corrected bench (1, 0, 1, 1 with the cal_en-low bracket) | tt, ss_cold, ss_hot, ff_hot |
+| align_every_corner | at most 3 deg | 0.80, 0.33, 0.78, 0.73 deg with the corrected bench | tt, ss_cold, ss_hot, ff_hot |
 | tripler_lock | at most 2 deg | 0.51, 1.03, no lock, 1.16 deg | tt, ss_cold, ss_hot, ff_hot |
 | tripler_start | at most 10 ns | 7.23, 8.02, no lock, 8.39 ns | tt, ss_cold, ss_hot, ff_hot |
 | offset_after_swap | at most 1 deg | 27 of 30 samples within 1 deg (worst 1.64) | ss_cold, 30 samples |

@@ -63,14 +63,18 @@ let filtered = v(out_p) - v(out_n)
 let ripple_period = 1/99e9
 let window_start = 34n - 20*ripple_period
 let wt = 2*pi*time/ripple_period
-let in_start = 0
-let in_end = 0
-let out_start = 0
-let out_end = 0
+let in_start = 1e30
+let in_end = 1e30
+let out_start = 1e30
+let out_end = 1e30
 meas tran in_start find detector_out at=$&window_start > /dev/null
 meas tran in_end find detector_out at=34n > /dev/null
 meas tran out_start find filtered at=$&window_start > /dev/null
 meas tran out_end find filtered at=34n > /dev/null
+if in_start > 1e29 or in_end > 1e29 or out_start > 1e29 or out_end > 1e29
+  echo "error: an end point of the rejection window was not measured"
+  quit 1
+end
 let in_flat = detector_out - in_start - (in_end - in_start)*(time - window_start)/(34n - window_start)
 let out_flat = filtered - out_start - (out_end - out_start)*(time - window_start)/(34n - window_start)
 let in_sin = in_flat*sin(wt)

@@ -2,9 +2,9 @@ Calibration core offset after port swapping
 .include cells/cal_core.spice
 .include benches/mixer_load.spice
 
-* Three runs on one mismatch sample, which ngspice keeps across reset. The netlist of each run is picked
-* by mode, so the short runs leave the LO-rate run with only the core and its sources to evaluate.
-* mode 0: tracking limits of a hold copy on a slow ramp
+* Two runs on one mismatch sample, which ngspice keeps across reset. The netlist of each run is picked
+* by mode, so the threshold search leaves out the LO sources. The holds' tracking limits are the
+* preamp bench's; a hold copy here would be a cell with no layout beside the drawn core.
 * mode 1: the controller's sequence at the LO, bit 1 at equal phase and the first half of bit 2 with the
 *         steered stand-in lagging by step_deg. The LO-rate steps are the whole cost of a sample, so the
 *         slope comes from hold A's move alone, doubled: swapping moves hold B by the same amount the
@@ -23,16 +23,6 @@ Calibration core offset after port swapping
 vdig vdd_dig 0 {vdd_dig}
 vcal vdd_cal 0 {vdd}
 vbias vdd_bias 0 {vdd}
-
-.if (mode == 0)
-
-* hold copy: bootstrap charged for 2 ns, then tracking a slow ramp through 100 Ohm, which lags by under 2 mV
-vtrack_n track_n 0 pwl(0 {vdd} 2n {vdd} {2n+edge} 0)
-vramp ramp 0 pwl(0 0 2.5n 0 82.5n 0.8)
-rramp ramp track_in 100
-xtrack track_in track_n track_n track_out vdd_cal 0 cal_hold
-
-.else
 
 * LO buffer stand-ins, 75 Ohm resistive load of a CML output at vdd - 0.3 V
 * amp = 0.11 gives 0.3 V p-p differential at the ports, the least the core must work from
@@ -86,37 +76,9 @@ xdut ref_p ref_n str_p str_n swap hold_a hold_b strobe cal_en dec ical vdd_cal 0
 * reference line starts near its level.
 .nodeset v(xdut.tail_gate)=0.65 v(ical)=0.3
 
-.endif
-
 .control
 * Results are kept as shell variables, since each analysis starts a new plot.
 * A measure that fails leaves its old value, so every figure below starts from a value that fails the row.
-
-* mode 0: hold tracking limits, where the error stays under 5 mV
-alterparam mode = 0
-reset
-save v(track_in) v(track_out)
-tran 20p 82.5n 0 50p
-let track_error = abs(v(track_out) - v(track_in))
-let track_points = length(track_error)
-let track_low = 1
-let track_high = -1
-let i = 0
-while i < track_points
-  if time[i] > 3e-9
-    if track_error[i] < 5e-3
-      if v(track_in)[i] < track_low
-        let track_low = v(track_in)[i]
-      end
-      if v(track_in)[i] > track_high
-        let track_high = v(track_in)[i]
-      end
-    end
-  end
-  let i = i + 1
-end
-set track_low = "$&track_low"
-set track_high = "$&track_high"
 
 * mode 1: the holds read just before the strobe of bit 1, where the comparator decides, and hold A again
 * once it has opened in bit 2
@@ -233,14 +195,6 @@ let after = 999
 if $slope > 0
   let after = abs($diff1 - threshold)/$slope
 end
-let a1 = $a1
-let b1 = $b1
-let track_low = $track_low
-let track_high = $track_high
-let margin_a_low = a1 - track_low
-let margin_a_high = track_high - a1
-let margin_b_low = b1 - track_low
-let margin_b_high = track_high - b1
 let comp = abs(threshold)*1000
 let slope_mv = $slope*1000
 let residual_mv = ($diff1 - threshold)*1000
@@ -249,12 +203,6 @@ echo "slope_mv_deg = $&slope_mv"
 echo "residual_mv = $&residual_mv"
 echo "hold_a_v = $a1"
 echo "hold_b_v = $b1"
-echo "margin_a_low_v = $&margin_a_low"
-echo "margin_a_high_v = $&margin_a_high"
-echo "margin_b_low_v = $&margin_b_low"
-echo "margin_b_high_v = $&margin_b_high"
-echo "track_low_v = $track_low"
-echo "track_high_v = $track_high"
 echo "comp_mv = $&comp"
 echo "dec_equal = $dec_equal"
 echo "lo_swing_v = $lo_swing"

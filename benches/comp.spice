@@ -25,6 +25,9 @@ let half = 0.5
 
 * resolution: dec rises for +delta, falls for -delta; time from the strobe's rising edge
 tran 2p 7n 0 10p
+* a decision that never comes reads 1 us
+let t_up = 1e-6
+let t_down = 1e-6
 meas tran t_up trig v(strobe) val=$&half rise=2 targ v(dec) val=$&half rise=1 td=2.9n > /dev/null
 meas tran t_down trig v(strobe) val=$&half rise=3 targ v(dec) val=$&half fall=1 td=4.9n > /dev/null
 let resolve_ns = (t_up + t_down + abs(t_up - t_down))/2*1e9
@@ -39,6 +42,8 @@ foreach level 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7
   alterparam delta = 5m
   reset
   tran 5p 7n 0 20p
+  let dec_up = 0
+  let dec_down = 1
   meas tran dec_up find v(dec) at=4n > /dev/null
   meas tran dec_down find v(dec) at=6n > /dev/null
   if dec_up > 0.5
@@ -67,6 +72,8 @@ while k < 61
   let t_now = 1e-9 + 2e-9*k - 20e-12
   let t_dec_before = t_before + 1e-9
   let t_dec_now = t_now + 1e-9
+  let dec_before = 1
+  let dec_now = 0
   meas tran p_before find v(in_p) at=$&t_before > /dev/null
   meas tran n_before find v(in_n) at=$&t_before > /dev/null
   meas tran p_now find v(in_p) at=$&t_now > /dev/null

@@ -173,3 +173,79 @@ at a crossed corner. The drift and start-up figures of these runs were not read.
 The trim bench takes the band code by supply too (1 at 1.08 V, 5 at 1.32 V), not from the lock
 bench. Its DNL of under 0.06 LSB at every crossing shows that both paths held lock through
 every slot on those codes, with both paths at coarse 0.
+
+Revised calibration core
+------------------------
+
+The revised core (limiting gate driver, replica-biased detector, two-stage preamplifier,
+bootstrapped holds) was run on its schematic on 2026-12-20 with `signoff sim
+tests/cases/crossed_corners.toml detector swap quad comp idle_core --corner
+ss_cold_bcs,ff_hot_low,ss_hot_high_bcs,ff_hot_wcs -j 1 --samples 0`. The detector figures are
+at 49.5 GHz, its worse band edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - ss_cold_bcs
+     - ff_hot_low
+     - ss_hot_high_bcs
+     - ff_hot_wcs
+     - against the locked corners
+   * - detector
+     - K (mV per radian)
+     - 17.6
+     - 12.2
+     - 15.1
+     - 9.2
+     - ff_hot_wcs is the lowest, below ff_hot's 12.6; detector_gain (50, stretch) is
+       missed everywhere
+   * - detector
+     - LO at the gates (V)
+     - 0.046
+     - 0.041
+     - 0.045
+     - 0.025
+     - ff_hot_wcs is the lowest; gate_amplitude (0.2 V, stretch) is missed everywhere
+   * - detector
+     - driver AM-to-PM (degree per dB)
+     - 0.15
+     - 0.00
+     - 0.18
+     - 0.15
+     - met (at most 0.2)
+   * - swap
+     - crossed loss (dB)
+     - 7.9
+     - 7.3
+     - 6.6
+     - 5.9
+     - swap_loss (6 dB, stretch) is missed at three of the four
+   * - quad
+     - quadrature error at 49.5 GHz (degree)
+     - 18.5
+     - 14.4
+     - 15.7
+     - 3.8
+     - cancels by the swap
+   * - comp
+     - resolution of 1 mV (ns)
+     - 0.67
+     - not measured
+     - 0.46
+     - 0.38
+     - ff_hot_low as in the first cut (above)
+   * - idle_core
+     - current after cal_en falls (uA)
+     - 0.89
+     - 1.97
+     - 2.12
+     - 1.92
+     - under the 5 uA row
+
+The revised core keeps working at every crossing, and its weak spot is the one of the locked
+corners: the gate driver's resistive loads leave 25 to 46 mV of LO at the detector gates, and
+least with fast transistors on wcs passives. The comparator at ff_hot_low again got its first
+decision after power-up wrong and every later one right. The low-pass and the preamplifier
+have not been run at the crossings for the revised core yet.

@@ -25,8 +25,8 @@ that now covers it. A second review of the plan added S1 and S2.
        only the arms' mismatch. The preamplifier is linear over +/-0.4 V. In the
        first cut the preamplifier is linear over about +/-0.15 V only, and its own
        offset clips the holds in some mismatch samples at ss_cold.
-     - offset bench (both held voltages and their margin to clipping, 30 samples at
-       ss_cold); quad bench (e over band); decide at every corner
+     - offset bench (both held voltages, 30 samples at ss_cold, read against the
+       preamp bench's tracking limits); quad bench (e over band); decide at every corner
    * - R2
      - Taps at vdd - 0.15 V give nMOS swap switches under 0.34 V of gate drive, so
        they never turn on and K collapses to feedthrough.
@@ -175,8 +175,7 @@ the clean-clone CI run of 2026-12-20 (commit 36682d2), on the schematic.
        for offset.
      - partly fixed: two pMOS stages on rsil loads, but a gain of 17.2 at tt, 11.9
        at ss_cold and 15.1 at ff_hot against 20 to 32; preamp bench (preamp_gain,
-       preamp_offset, stretch), offset bench (each hold's margin to its tracking
-       limit over 30 samples)
+       preamp_offset, stretch), offset bench (held voltages over 30 samples)
    * - R15
      - The tripler's tail became an nMOS current source where the specification
        names a resistive tail.
@@ -240,7 +239,8 @@ the clean-clone CI run of 2026-12-20 (commit 36682d2), on the schematic.
        0.55 V at ss_cold.
      - fixed: bootstrapped switches with half-size dummies track 0.005 to 0.80 V at
        tt, ss_cold and ff_hot; preamp bench (hold_tracking_low, hold_tracking_high,
-       hold_mismatch, hold_droop), offset bench (margins over 30 samples)
+       hold_mismatch, hold_droop), offset bench (held voltages over 30 samples,
+       read against these limits)
    * - R22
      - Two pMOS stages over rppd loads with a constant tail current run from a gain
        of 34 at -20 C to 18.5 at 85 C.

@@ -68,7 +68,7 @@ component over 48 output cycles.
 The drawn core (signoff/cal_core.toml, same run) is 118.6 by 479.6 um, has no DRC error and
 matches its schematic in LVS, and the planted layout fault (one swap switch drawn 10 um wide
 instead of 12) is caught by LVS. Its row, offset after swapping on the extracted core alone,
-reads CORE_27 of 30 samples within 1 deg (worst 1.64), so it stands in signoff/pending.
+read 1.056 deg at ss_cold and 5.64 deg at tt against 1 deg, so it stands in signoff/pending.
 
 The project's own rows (signoff/lo_align_checks.toml, same run) hold the trim bank at tt to an
 LSB of 1.60 deg of output phase at 49.5 GHz (1.2 to 1.8), a DNL of 0.079 LSB (under 0.15)

@@ -1,32 +1,59 @@
 * cal_preamp: two pMOS pairs over rsil loads to ground
 .subckt cal_preamp in_p in_n out tail_gate vdd_cal vss
 
-* Both pairs run in moderate inversion, where gm/ID goes as 1/T. The rsil loads rise with T at about
-* the same rate, so the gain holds over temperature with a constant tail current.
+* Each load takes only the share of its side's current that the nMOS sinks leave, so the loads can be
+* several times larger than the 0.3 V level alone would allow. The sinks copy a small replica of the pair
+* on the same tail instead of a fixed reference. Their current then keeps its ratio to the pair's current
+* at every corner, and the level across the loads follows the tail current rather than the difference of
+* two mirrors. The replica's two halves see both inputs, so the signal cancels in their sum.
 
 * first stage
-* 25 units of the mirror, 0.5 mA nominal, about 0.4 mA at the tail's low Vds
-xtail_1 tail_1 tail_gate vdd_cal vdd_cal sg13_lv_pmos w=50u l=0.13u ng=10 as=8.5p ad=8.5p ps=60u pd=60u
-* 50u x 0.2u: its gate and Miller capacitance is the low-pass capacitance, which the detector's
-* resistance turns into the time constant, so the pair is no larger.
+* 40 units of the mirror, 0.8 mA nominal and 0.57 to 0.82 mA over the corners at the tail's low Vds
+xtail_1 tail_1 tail_gate vdd_cal vdd_cal sg13_lv_pmos w=80u l=0.13u ng=20 as=13.6p ad=13.6p ps=86.8u pd=86.8u
+* 50u x 0.2u: 1 mV of threshold mismatch (1 sigma) for the pair, while its gate capacitance stays the
+* low-pass capacitance that the detector's resistance can settle
 xin_1p drop_1p in_p tail_1 vdd_cal sg13_lv_pmos w=50u l=0.2u ng=8 as=8.5p ad=8.5p ps=64u pd=64u
 xin_1n drop_1n in_n tail_1 vdd_cal sg13_lv_pmos w=50u l=0.2u ng=8 as=8.5p ad=8.5p ps=64u pd=64u
-* 7 kOhm, 0.36 V at tt. A single-ended output halves the second stage's gain, so the sinks below take
-* most of each side's current and let the first load be several times larger for the same level.
-xload_1p drop_1p vss vss rsil w=0.5u l=500u
-xload_1n drop_1n vss vss rsil w=0.5u l=500u
-xsink_p drop_1p sink_gate vss vss sg13_lv_nmos w=22u l=0.5u ng=2 as=3.74p ad=3.74p ps=26u pd=26u
-xsink_n drop_1n sink_gate vss vss sg13_lv_nmos w=22u l=0.5u ng=2 as=3.74p ad=3.74p ps=26u pd=26u
-xsink_source sink_gate tail_gate vdd_cal vdd_cal sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsink_diode sink_gate sink_gate vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* a tenth of the pair, about 60 uA into the sink diode at tt
+xreplica_1p sink_gate in_p tail_1 vdd_cal sg13_lv_pmos w=5u l=0.2u ng=2 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xreplica_1n sink_gate in_n tail_1 vdd_cal sg13_lv_pmos w=5u l=0.2u ng=2 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* 8u x 1u, the sinks' current density
+xsink_diode sink_gate sink_gate vss vss sg13_lv_nmos w=8u l=1u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 4.5 times the diode, 85% of each side's current. 36u x 1u stays saturated at the 0.32 V level and adds
+* 0.7 mV (1 sigma) to the input offset.
+xsink_p drop_1p sink_gate vss vss sg13_lv_nmos w=36u l=1u ng=8 as=6.1p ad=6.1p ps=38.7u pd=38.7u
+xsink_n drop_1n sink_gate vss vss sg13_lv_nmos w=36u l=1u ng=8 as=6.1p ad=6.1p ps=38.7u pd=38.7u
+* 7.3 kOhm, 0.32 V at tt
+xload_1p drop_1p vss vss rsil w=0.5u l=520u
+xload_1n drop_1n vss vss rsil w=0.5u l=520u
 
 * second stage, single-ended output
-* 20 units, 0.4 mA nominal
-xtail_2 tail_2 tail_gate vdd_cal vdd_cal sg13_lv_pmos w=40u l=0.13u ng=8 as=6.8p ad=6.8p ps=48u pd=48u
-* 80u, near weak inversion at 0.15 mA a side
-xin_2p out drop_1p tail_2 vdd_cal sg13_lv_pmos w=80u l=0.13u ng=10 as=13.6p ad=13.6p ps=96u pd=96u
-xin_2n drop_2n drop_1n tail_2 vdd_cal sg13_lv_pmos w=80u l=0.13u ng=10 as=13.6p ad=13.6p ps=96u pd=96u
-* 2 kOhm puts the output near 0.3 V, the middle of the holds' tracking range
-xload_2p out vss vss rsil w=0.5u l=140u
-xload_2n drop_2n vss vss rsil w=0.5u l=140u
+* 30 units, 0.6 mA nominal. Only 0.5 mA flows at tt and 0.37 mA at ss_cold, where the tail has 0.15 V
+* of Vds left.
+xtail_2 tail_2 tail_gate vdd_cal vdd_cal sg13_lv_pmos w=60u l=0.13u ng=12 as=10.2p ad=10.2p ps=64u pd=64u
+* 40u: the pair's gates are the first stage's load capacitance, which sets its pole near 220 MHz
+xin_2p out drop_1p tail_2 vdd_cal sg13_lv_pmos w=40u l=0.13u ng=8 as=6.8p ad=6.8p ps=42.7u pd=42.7u
+xin_2n drop_2n drop_1n tail_2 vdd_cal sg13_lv_pmos w=40u l=0.13u ng=8 as=6.8p ad=6.8p ps=42.7u pd=42.7u
+* 6u beside the pair's 40u, about 65 uA into the second sink diode at tt
+xreplica_2p sink_gate_2 drop_1p tail_2 vdd_cal sg13_lv_pmos w=6u l=0.13u ng=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xreplica_2n sink_gate_2 drop_1n tail_2 vdd_cal sg13_lv_pmos w=6u l=0.13u ng=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* 8u x 1u, the second sinks' current density
+xsink_diode_2 sink_gate_2 sink_gate_2 vss vss sg13_lv_nmos w=8u l=1u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 2.25 times the diode, about two thirds of each side's current. The output's linear range ends below
+* where these leave saturation, so W/L = 18 keeps their Vdsat near 0.15 V.
+xsink_2p out sink_gate_2 vss vss sg13_lv_nmos w=18u l=1u ng=2 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+xsink_2n drop_2n sink_gate_2 vss vss sg13_lv_nmos w=18u l=1u ng=2 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+* 5.3 kOhm puts the output at 0.29 to 0.38 V over the corners. A higher level would centre it in its
+* linear range but raised the comparator's threshold in the core, and a lower one compressed the samples
+* whose offset pulls the output down.
+xload_2p out vss vss rsil w=0.5u l=380u
+xload_2n drop_2n vss vss rsil w=0.5u l=380u
+
+* Miller neutralization
+* The first pair's gate-drain capacitance, multiplied by the first stage's gain of 8 to 9, was two thirds
+* of the input capacitance, so it dominated the low-pass settling, and the first stage's own settling
+* after an equalizer pulse fed the previous window back into the inputs. Each cap returns the opposite
+* drain to the input. 4u x 4u, about 25 fF, slightly more than the pair's Cgd, leaves 60 to 115 fF.
+xneutral_p in_p drop_1n cap_cmim w=4u l=4u
+xneutral_n in_n drop_1p cap_cmim w=4u l=4u
 .ends cal_preamp

@@ -173,9 +173,10 @@ the clean-clone CI run of 2026-12-20 (commit 36682d2), on the schematic.
      - blocks a row
      - Two resistively loaded stages with a gain of about 25, the first pair sized
        for offset.
-     - partly fixed: two pMOS stages on rsil loads, but a gain of 17.2 at tt, 11.9
-       at ss_cold and 15.1 at ff_hot against 20 to 32; preamp bench (preamp_gain,
-       preamp_offset, stretch), offset bench (held voltages over 30 samples)
+     - fixed: two pMOS stages on rsil loads with replica-fed sinks, a gain of 27.0,
+       28.0 and 23.9 at tt, ss_cold and ff_hot, and 5.2 mV of offset (3 sigma, 30
+       samples at tt); preamp bench (preamp_gain, preamp_offset, binding), offset
+       bench (held voltages over 30 samples)
    * - R15
      - The tripler's tail became an nMOS current source where the specification
        names a resistive tail.
@@ -228,9 +229,10 @@ the clean-clone CI run of 2026-12-20 (commit 36682d2), on the schematic.
      - Under 1e-3 of the previous window at a hold at every corner, by an
        equalizing switch across the low-pass outputs where the time constant cannot
        reach it.
-     - partly fixed: the equalizing switch is in the core, and 1.4 to 1.8% of the
-       previous window is left at a hold (ss_cold, ff_hot); lpf bench
-       (lowpass_residue, stretch)
+     - fixed: equalizing switches on both sides of the low-pass and a neutralized
+       first pair leave 2.4e-4 to 8.9e-4 of the previous window at a hold, and a split
+       second resistor rejects twice the LO by 63 to 68 dB; lpf bench
+       (lowpass_residue, lowpass_rejection, binding)
    * - R21
      - The nMOS holds track only 0.12 to 0.37 V at ss_cold, while R1 reserves
        +/-0.4 V around a 0.28 V output.
@@ -246,8 +248,8 @@ the clean-clone CI run of 2026-12-20 (commit 36682d2), on the schematic.
        of 34 at -20 C to 18.5 at 85 C.
      - blocks a row
      - Loads whose drop tracks the thermal voltage (rsil).
-     - partly fixed: rsil loads, but the gain runs from 11.9 to 17.2 over tt,
-       ss_cold and ff_hot; preamp bench (preamp_gain, stretch)
+     - fixed: rsil loads and sinks that follow a replica of each pair hold the gain
+       at 23.9 to 28.0 over tt, ss_cold and ff_hot; preamp bench (preamp_gain)
    * - R23
      - The step is set by the LO (0.46 to 0.83 ps), not by the 1 ps cap, and covering
        the coarse states by a calibration at every state and corner would add about

@@ -297,13 +297,51 @@ Calibration chain toward the specification (open)
    This revision is now the core, with the channel resistor of the layout (0.625
    by 0.5 um). Its K of 17 mV per radian is still short of the plan's 50.
 
-Preamplifier at ss_cold (open)
-   The revised preamplifier gains 11.9 at ss_cold against 17.2 at tt, and its DC
-   sweep there reads a linear half range of only 16 mV above an output of 0.26 V.
-   Every point of that sweep converged only through ngspice's transient fallback,
-   so the preamp bench takes about 8 CPU minutes at ss_cold against seconds at tt.
-   Whether the second stage sits near cut-off there or the sweep misreads is not
-   settled yet.
+Preamplifier at ss_cold
+   The revised preamplifier gained 11.9 at ss_cold against 17.2 at tt, and every
+   point of its DC sweep at ss_cold converged only through ngspice's transient
+   fallback, so the bench took about 8 CPU minutes there. The fallback came from
+   the holds, whose held nodes float and leak almost nothing at -20 C. The bench
+   now sets rshunt to 1e10 (1e12 still left 56 of 401 points on the fallback), which
+   adds at most 5 uV to the droop, and the ss_cold run takes 8 seconds.
+
+Preamplifier gain read while a hold settled
+   The preamp bench started both holds from floating operating-point values and
+   read the gain while hold B's kick was still settling. Hold A now tracks from
+   0.5 ns, the step comes at 6 ns and the gain is read before hold B opens. The
+   earlier preamplifier reads 15.7, 16.0 and 13.0 on the corrected bench (tt,
+   ss_cold, ff_hot).
+
+First-stage level over corners
+   With the first stage's sinks on a fixed mirror, the level across its loads
+   moved from 0.22 to 0.48 V over the corners, because it was the difference of two
+   mirrored currents. The sinks now copy a small replica of the pair on the same
+   tail, so their current keeps its ratio to the pair's. The second stage does
+   the same, and both loads can then be larger. The gain is 27.0, 28.0 and 23.9.
+
+Low-pass residue from the first pair's Miller charge
+   The preamplifier's input capacitance of 265 fF, two thirds of it Miller, set
+   the low-pass settling, and the first stage's own settling after an equalizer
+   pulse fed the previous window back into the inputs. Two 25 fF capacitors now
+   return each input's opposite drain (neutralization), which leaves 60 to 115 fF,
+   and the residue fell from 1.4 to 2.5% to 2.4e-4 to 8.9e-4. tt keeps only 11% of
+   margin to the 1e-3 limit. A second equalizing switch on the detector's side
+   gained little (9.5e-4 to 8.9e-4 at tt).
+
+Low-pass rejection of twice the LO
+   A single 2.3 kohm section rejected twice the LO by 41.6 to 42.4 dB against 50,
+   and 7 kohm gave 52 dB but a residue of 3.3 to 3.8%. The second resistor is now
+   split around 25 fF to ground, a pole of a few GHz that the settling does not
+   see, and the rejection is 63 to 68 dB.
+
+Preamplifier bandwidth and linear range (open)
+   The preamplifier's bandwidth is 119 to 155 MHz against the plan's 500 MHz, with
+   both stages limited by their gain-bandwidth product, and the second tail has
+   only 0.15 V left at ss_cold. More current in the second stage with a lower load
+   is the next trial. A single-ended pMOS stage over a resistor, with its output
+   near 0.3 V for the holds, swings only about +/-0.16 V linearly against the
+   plan's +/-0.4 V. A higher output level centred the range but raised the
+   comparator's threshold in the core. Both rows stay stretch rows.
 
 Tuned gate driver moved the LO paths between swap states (open)
    A further revision tuned the driver's loads (0.6 nH across 3.1 kohm, 2.5 mA),

@@ -180,8 +180,9 @@ Revised calibration core
 The revised core (limiting gate driver, replica-biased detector, two-stage preamplifier,
 bootstrapped holds) was run on its schematic on 2026-12-20 with `signoff sim
 tests/cases/crossed_corners.toml detector swap quad comp idle_core --corner
-ss_cold_bcs,ff_hot_low,ss_hot_high_bcs,ff_hot_wcs -j 1 --samples 0`. The detector figures are
-at 49.5 GHz, its worse band edge.
+ss_cold_bcs,ff_hot_low,ss_hot_high_bcs,ff_hot_wcs -j 1 --samples 0`, and the low-pass and the
+preamplifier of the same core (commit e290a10) by the same command with lpf and preamp. The
+detector figures are at 49.5 GHz, its worse band edge.
 
 .. list-table::
    :header-rows: 1
@@ -236,6 +237,41 @@ at 49.5 GHz, its worse band edge.
      - 0.46
      - 0.38
      - ff_hot_low as in the first cut (above)
+   * - lpf
+     - residue at a hold
+     - 2.7e-4
+     - 3.0e-4
+     - 7.2e-4
+     - 1.55e-3
+     - missed at ff_hot_wcs (1e-3); 8.9e-4 at tt is the worst locked corner
+   * - lpf
+     - rejection of 2 f_LO (dB)
+     - 62.8
+     - 63.1
+     - 62.7
+     - 68.2
+     - met (at least 50)
+   * - preamp
+     - gain
+     - 21.1
+     - 22.9
+     - 26.0
+     - 29.2
+     - met (20 to 32)
+   * - preamp
+     - bandwidth (MHz)
+     - 153
+     - 143
+     - 139
+     - 126
+     - missed everywhere, as at the locked corners (500, stretch)
+   * - preamp
+     - output level (V)
+     - 0.25
+     - 0.34
+     - 0.37
+     - 0.43
+     - inside the holds' tracking range of 0.005 to 0.80 V
    * - idle_core
      - current after cal_en falls (uA)
      - 0.89
@@ -247,5 +283,6 @@ at 49.5 GHz, its worse band edge.
 The revised core keeps working at every crossing, and its weak spot is the one of the locked
 corners: the gate driver's resistive loads leave 25 to 46 mV of LO at the detector gates, and
 least with fast transistors on wcs passives. The comparator at ff_hot_low again got its first
-decision after power-up wrong and every later one right. The low-pass and the preamplifier
-have not been run at the crossings for the revised core yet.
+decision after power-up wrong and every later one right. The low-pass leaves 1.55e-3 of the
+previous window at a hold at ff_hot_wcs, the only row that misses at a crossing and not at the
+locked corners.

@@ -159,9 +159,25 @@ Tripler drive at ss_hot (open)
      at 16.5 GHz and the steered tank fell to 0.2 V p-p.
 
    The drive stage would cost about 10 mW for both paths. It must limit, so that
-   tt gets about half the drive while ss_hot keeps it: a tail current source that
-   stays saturated at ss_hot, on its own gate line, is the next trial. lo_path is
-   unchanged.
+   tt gets about half the drive while ss_hot keeps it.
+
+   A fourth trial put a limiting npn13G2 pair (Nx = 4, DC-coupled to stage 3, 57 ohm
+   and 700 pH load) inside the tripler, with a 2.5 mA tail of L = 0.5 um on its own
+   gate line, 400 uA mirrored from bias_ps, and stage 3 cut from 4 to 3 mA, for
+   about 6 mW more. It locked ss_hot (drift 0.63 degree, start 6.75 ns, 0.165 V,
+   drive spread 41% over the coarse states) and ss_cold (0.64 degree, 7.35 ns,
+   spread 28%). At tt the 49.5 GHz runs stopped with timestep too small in a buffer
+   HBT and no code from 0 to 6 locked, and at ff_hot nothing locked at 42.75 GHz.
+   Wherever the drive pair's Vbc reached 0.84 to 0.86 V, on stage 3's large coarse 0
+   swing, an HBT stopped the transient. The drive's tail also ran 30% over its
+   ratio at tt and 80% at ff_hot against ss_hot, because the gate line follows the
+   supply. With stage 3 at about 1.7 mA tt locked cleanly (0.46 degree, spread
+   17%) but ss_hot gave 0.059 V at 42.75 GHz, and at 2.4 mA both were lost. Stage
+   3's swing spans 0.3 V p-p (ss_hot, coarse 15) to 1.5 V p-p (tt, coarse 0), which
+   one DC-coupled pair cannot both limit and survive. A supply-independent gate
+   line from the bias cell (a new port through lo_align) with stage 3 near 1.7 mA,
+   or a stage 3 whose swing does not depend on the coarse state, is the next
+   trial. lo_path is unchanged.
 
 Coarse states far from 22.5 degree steps (open)
    The coarse bench reads up to 65 degrees of error at tt (state 14), and coarse

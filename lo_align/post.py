@@ -111,7 +111,7 @@ def lock(folder, vdd, vdd_dig):
     drifts, starts, mismatches, amplitudes = [], [], [], []
     swings = {"stage3_ref": [], "stage3_str": []}
     tails = {"tail_ref": [], "tail_str": []}
-    shift = None
+    shift = error = None
     for name, frequency in LOCK_FILES.items():
         columns = measure.read_wrdata(os.path.join(folder, name), LOCK_COLUMNS + LOCK_EXTRA)
         time = columns["time"]
@@ -123,7 +123,8 @@ def lock(folder, vdd, vdd_dig):
         mismatches.append(measure.ratio_db(reference[3], steered[3]))
         if frequency == 49.5e9:
             # coarse 15 delays the steered path by 15 steps of 22.5 degrees
-            shift = abs(float(measure.wrap_deg(steered[2] - reference[2] - 337.5)))
+            shift = float(np.mod(steered[2] - reference[2], 360.0))
+            error = abs(float(measure.wrap_deg(shift - 337.5)))
         for key in swings:
             swings[key].append(settled_swing(time, columns[key], frequency))
         for key in tails:
@@ -135,7 +136,8 @@ def lock(folder, vdd, vdd_dig):
     print(f"drift_deg = {measure.worst(drifts):.3f}")
     print(f"start_ns = {measure.worst(starts) * 1e9:.3f}")
     print(f"amplitude_mismatch_db = {measure.worst(mismatches):.3f}")
-    print(f"coarse_shift_deg = {shift:.3f}")
+    print(f"coarse_shift_deg = {error:.3f}")
+    print(f"coarse15_shift_deg = {shift:.3f}")
     print(f"min_amplitude_v = {min(amplitudes):.4f}")
     print(f"stage3_coarse0_vpp = {min(swings['stage3_ref']):.4f}")
     print(f"stage3_coarse15_vpp = {min(swings['stage3_str']):.4f}")

@@ -15,12 +15,12 @@ xinv_swap_b_p swap_b swap vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34
 * 4u/2u gates drive the 60 fF of four swap switches in about 40 ps
 xnor_straight_na straight swap vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnor_straight_nb straight en_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnor_straight_pa nor_straight_mid swap vdd_cal vdd_cal sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=6.68u pd=6.68u
-xnor_straight_pb straight en_b nor_straight_mid vdd_cal sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=6.68u pd=6.68u
+xnor_straight_pa nor_straight_mid swap vdd_cal vdd_cal sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnor_straight_pb straight en_b nor_straight_mid vdd_cal sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xnor_crossed_na crossed swap_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnor_crossed_nb crossed en_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnor_crossed_pa nor_crossed_mid swap_b vdd_cal vdd_cal sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=6.68u pd=6.68u
-xnor_crossed_pb crossed en_b nor_crossed_mid vdd_cal sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=6.68u pd=6.68u
+xnor_crossed_pa nor_crossed_mid swap_b vdd_cal vdd_cal sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnor_crossed_pb crossed en_b nor_crossed_mid vdd_cal sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * equalizer pulse, high for about 1 ns after each swap edge
 * The RC delay reaches the inverter threshold after about 1 ns at every corner, within 25%.
@@ -69,7 +69,7 @@ xnand_eval_pb eval_b en vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p 
 * The mirror uses L = 0.13u to keep the gate line near 0.2 pF, which the 20 uA diode slews in a few ns after cal_en rises.
 xdiode tail_gate tail_gate vdd_cal vdd_cal sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 8u: under 0.1 V drop at 20 uA with its gate at vdd_cal at ss_cold
-xconnect tail_gate en ical vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+xconnect tail_gate en ical vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * 1u is enough to hold the parked line against leakage
 xpark tail_gate en vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

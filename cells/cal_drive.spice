@@ -23,6 +23,8 @@ xload_n vdd_cal out_n vss rppd w=2u l=3u
 * 2 units of the mirror into a 2u diode, ratio 50, about 2 mA
 xreference tail_n_gate tail_gate vdd_cal vdd_cal sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=6.68u pd=6.68u
 xdiode tail_n_gate tail_n_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Keep the 5u fingers: with 25u fingers the narrow-width shift against the 2u diode raised the tail
+* current until the collectors sat 0.67 V below the bases and the pair saturated.
 xtail emitter tail_n_gate vss vss sg13_lv_nmos w=100u l=0.13u ng=20 as=17p ad=17p ps=120u pd=120u
 * holds the tail gate down while cal_en is low, so the tail leaks nothing
 xpark tail_n_gate en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -21,6 +21,8 @@ xrelease release track_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34
 xswitch in gate out vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdummy out dummy out vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* 200 fF
-xcap out vss cap_cmim w=11.5u l=11.5u
+* 200 fF as two units, interleaved with the other hold's in the layout
+* 8.12u: two units give the 200 fF of one 11.5u plate within 0.2%, edge capacitance included
+xcap_1 out vss cap_cmim w=8.12u l=8.12u
+xcap_2 out vss cap_cmim w=8.12u l=8.12u
 .ends cal_hold

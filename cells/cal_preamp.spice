@@ -28,13 +28,14 @@ xload_1p drop_1p vss vss rsil w=0.5u l=520u
 xload_1n drop_1n vss vss rsil w=0.5u l=520u
 
 * second stage, single-ended output
-* 30 units, 0.6 mA nominal. Only 0.5 mA flows at tt and 0.37 mA at ss_cold, where the tail has 0.15 V
-* of Vds left.
-xtail_2 tail_2 tail_gate vdd_cal vdd_cal sg13_lv_pmos w=60u l=0.13u ng=12 as=10.2p ad=10.2p ps=64u pd=64u
+* 45 units, 0.9 mA nominal. The output pole (load resistor against the holds' 200 fF each) kept the
+* previous window at the crossed corner ff_hot_wcs, where rsil and cap_cmim are both high, so the current
+* went up by half and the loads down by a third. The tail keeps 0.13 V of Vds at ss_cold.
+xtail_2 tail_2 tail_gate vdd_cal vdd_cal sg13_lv_pmos w=90u l=0.13u ng=18 as=15.3p ad=15.3p ps=96u pd=96u
 * 40u: the pair's gates are the first stage's load capacitance, which sets its pole near 220 MHz
 xin_2p out drop_1p tail_2 vdd_cal sg13_lv_pmos w=40u l=0.13u ng=8 as=6.8p ad=6.8p ps=42.7u pd=42.7u
 xin_2n drop_2n drop_1n tail_2 vdd_cal sg13_lv_pmos w=40u l=0.13u ng=8 as=6.8p ad=6.8p ps=42.7u pd=42.7u
-* 6u beside the pair's 40u, about 65 uA into the second sink diode at tt
+* 6u beside the pair's 40u, so the sinks follow the tail current
 xreplica_2p sink_gate_2 drop_1p tail_2 vdd_cal sg13_lv_pmos w=6u l=0.13u ng=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xreplica_2n sink_gate_2 drop_1n tail_2 vdd_cal sg13_lv_pmos w=6u l=0.13u ng=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * 8u x 1u, the second sinks' current density
@@ -43,17 +44,21 @@ xsink_diode_2 sink_gate_2 sink_gate_2 vss vss sg13_lv_nmos w=8u l=1u ng=2 as=1.3
 * where these leave saturation, so W/L = 18 keeps their Vdsat near 0.15 V.
 xsink_2p out sink_gate_2 vss vss sg13_lv_nmos w=18u l=1u ng=2 as=3.06p ad=3.06p ps=18.68u pd=18.68u
 xsink_2n drop_2n sink_gate_2 vss vss sg13_lv_nmos w=18u l=1u ng=2 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-* 5.3 kOhm puts the output at 0.29 to 0.38 V over the corners. A higher level would centre it in its
-* linear range but raised the comparator's threshold in the core, and a lower one compressed the samples
-* whose offset pulls the output down.
-xload_2p out vss vss rsil w=0.5u l=380u
-xload_2n drop_2n vss vss rsil w=0.5u l=380u
+* 3.5 kOhm puts the output at 0.29 to 0.41 V over the corners and 0.46 V at ff_hot_wcs. A higher level
+* would centre it in its linear range but raised the comparator's threshold in the core, and a lower one
+* compressed the samples whose offset pulls the output down.
+xload_2p out vss vss rsil w=0.5u l=253u
+xload_2n drop_2n vss vss rsil w=0.5u l=253u
 
 * Miller neutralization
 * The first pair's gate-drain capacitance, multiplied by the first stage's gain of 8 to 9, was two thirds
 * of the input capacitance, so it dominated the low-pass settling, and the first stage's own settling
 * after an equalizer pulse fed the previous window back into the inputs. Each cap returns the opposite
-* drain to the input. 4u x 4u, about 25 fF, slightly more than the pair's Cgd, leaves 60 to 115 fF.
-xneutral_p in_p drop_1n cap_cmim w=4u l=4u
-xneutral_n in_n drop_1p cap_cmim w=4u l=4u
+* drain to the input. The first stage still holds about 30% of the previous window when the equalizer
+* opens, and what it returns through the net of the two caps settles on the detector's resistance. We
+* use 3.7u x 3.7u (about 21 fF). With the earlier second stage (0.6 mA into 5.3 kOhm) 4u x 4u kept
+* 1.5e-3 of the previous window at ff_hot_wcs, 3.7u x 3.7u kept 8.0e-4 and 3.4u x 3.4u 1.3e-3, so the
+* optimum is narrow and should be checked again after any change to the first stage.
+xneutral_p in_p drop_1n cap_cmim w=3.7u l=3.7u
+xneutral_n in_n drop_1p cap_cmim w=3.7u l=3.7u
 .ends cal_preamp

@@ -239,17 +239,18 @@ detector figures are at 49.5 GHz, its worse band edge.
      - ff_hot_low as in the first cut (above)
    * - lpf
      - residue at a hold
-     - 2.7e-4
-     - 3.0e-4
-     - 7.2e-4
-     - 1.55e-3
-     - missed at ff_hot_wcs (1e-3); 8.9e-4 at tt is the worst locked corner
+     - 4.3e-5
+     - 5.1e-4
+     - 1.4e-4
+     - 6.6e-4
+     - met (1e-3); 1.55e-3 at ff_hot_wcs before the preamplifier's second stage
+       got more current
    * - lpf
      - rejection of 2 f_LO (dB)
-     - 62.8
-     - 63.1
-     - 62.7
-     - 68.2
+     - 62.5
+     - 62.9
+     - 62.5
+     - 68.0
      - met (at least 50)
    * - preamp
      - gain
@@ -283,6 +284,25 @@ detector figures are at 49.5 GHz, its worse band edge.
 The revised core keeps working at every crossing, and its weak spot is the one of the locked
 corners: the gate driver's resistive loads leave 25 to 46 mV of LO at the detector gates, and
 least with fast transistors on wcs passives. The comparator at ff_hot_low again got its first
-decision after power-up wrong and every later one right. The low-pass leaves 1.55e-3 of the
-previous window at a hold at ff_hot_wcs, the only row that misses at a crossing and not at the
-locked corners.
+decision after power-up wrong and every later one right. The low-pass left 1.55e-3 of the
+previous window at a hold at ff_hot_wcs, the only block row that missed at a crossing and not
+at the locked corners. The preamplifier's second stage now runs 1.5 times the current into two
+thirds of the load (doc/failures.rst), and the low-pass rows above are from that design. The
+preamplifier rows are from the design before that change.
+
+The lock bench ran at the two remaining crossings with `signoff sim
+tests/cases/crossed_corners.toml lock --corner ss_hot_high_bcs,ff_hot_wcs -j 2 --samples 0`, on
+the LO paths of commit a875387.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - result
+   * - ss_hot_high_bcs
+     - locked on band codes 15 and 5 (phase moved 0.37 degree, start 6.6 ns, 0.41 V)
+   * - ff_hot_wcs
+     - no band code locked at either frequency, 0.034 V at the outputs
+
+ff_hot_wcs is a new failure of the LO paths: fast transistors at 1.32 V and 85 C with wcs
+passives. It stands in signoff/pending under crossed_corners and is not mended yet.

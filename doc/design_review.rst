@@ -173,8 +173,8 @@ the clean-clone CI run of 2026-12-20 (commit 36682d2), on the schematic.
      - blocks a row
      - Two resistively loaded stages with a gain of about 25, the first pair sized
        for offset.
-     - fixed: two pMOS stages on rsil loads with replica-fed sinks, a gain of 27.0,
-       28.0 and 23.9 at tt, ss_cold and ff_hot, and 5.2 mV of offset (3 sigma, 30
+     - fixed: two pMOS stages on rsil loads with replica-fed sinks, a gain of 24.4,
+       24.6 and 21.8 at tt, ss_cold and ff_hot, and 5.3 mV of offset (3 sigma, 30
        samples at tt); preamp bench (preamp_gain, preamp_offset, binding), offset
        bench (held voltages over 30 samples)
    * - R15
@@ -230,8 +230,9 @@ the clean-clone CI run of 2026-12-20 (commit 36682d2), on the schematic.
        equalizing switch across the low-pass outputs where the time constant cannot
        reach it.
      - fixed: equalizing switches on both sides of the low-pass and a neutralized
-       first pair leave 2.4e-4 to 8.9e-4 of the previous window at a hold, and a split
-       second resistor rejects twice the LO by 63 to 68 dB; lpf bench
+       first pair leave 2.1e-4 to 6.2e-4 of the previous window at a hold (6.6e-4 at
+       the worst crossed corner), and a split second resistor rejects twice the LO by
+       63 to 68 dB; lpf bench
        (lowpass_residue, lowpass_rejection, binding)
    * - R21
      - The nMOS holds track only 0.12 to 0.37 V at ss_cold, while R1 reserves
@@ -249,7 +250,7 @@ the clean-clone CI run of 2026-12-20 (commit 36682d2), on the schematic.
      - blocks a row
      - Loads whose drop tracks the thermal voltage (rsil).
      - fixed: rsil loads and sinks that follow a replica of each pair hold the gain
-       at 23.9 to 28.0 over tt, ss_cold and ff_hot; preamp bench (preamp_gain)
+       at 21.8 to 24.6 over tt, ss_cold and ff_hot; preamp bench (preamp_gain)
    * - R23
      - The step is set by the LO (0.46 to 0.83 ps), not by the 1 ps cap, and covering
        the coarse states by a calibration at every state and corner would add about

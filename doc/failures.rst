@@ -333,16 +333,28 @@ First-stage level over corners
    moved from 0.22 to 0.48 V over the corners, because it was the difference of two
    mirrored currents. The sinks now copy a small replica of the pair on the same
    tail, so their current keeps its ratio to the pair's. The second stage does
-   the same, and both loads can then be larger. The gain is 27.0, 28.0 and 23.9.
+   the same, and both loads can then be larger.
 
 Low-pass residue from the first pair's Miller charge
    The preamplifier's input capacitance of 265 fF, two thirds of it Miller, set
    the low-pass settling, and the first stage's own settling after an equalizer
    pulse fed the previous window back into the inputs. Two 25 fF capacitors now
    return each input's opposite drain (neutralization), which leaves 60 to 115 fF,
-   and the residue fell from 1.4 to 2.5% to 2.4e-4 to 8.9e-4. tt keeps only 11% of
-   margin to the 1e-3 limit. A second equalizing switch on the detector's side
-   gained little (9.5e-4 to 8.9e-4 at tt).
+   and the residue fell from 1.4 to 2.5% to 2.4e-4 to 8.9e-4. A second equalizing
+   switch on the detector's side gained little (9.5e-4 to 8.9e-4 at tt).
+
+Low-pass residue at ff_hot_wcs
+   At the crossed corner ff_hot_wcs the residue was 1.55e-3. The previous window
+   was kept in the preamplifier, not in the equalized nodes: when the pulse ended
+   the first stage still held about 30% of it and the output about 60%. It came back
+   through the output pole (5.3 kohm into the holds' 200 fF, both high at wcs) and
+   through the neutralizing capacitors into the inputs. The second stage now runs
+   1.5 times the current into two thirds of the load, and the neutralizing
+   capacitors are 21 fF. The residue is 2.1e-4, 6.2e-4 and 4.2e-4 at tt, ss_cold and
+   ff_hot and at most 6.6e-4 at the crossings, and the gain is 24.4, 24.6 and 21.8.
+   The best neutralization size is a narrow point, so it must be checked again on
+   the extracted core. A switch across the first stage's outputs during the pulse
+   would be a firmer fix.
 
 Low-pass rejection of twice the LO
    A single 2.3 kohm section rejected twice the LO by 41.6 to 42.4 dB against 50,
@@ -351,7 +363,7 @@ Low-pass rejection of twice the LO
    see, and the rejection is 63 to 68 dB.
 
 Preamplifier bandwidth and linear range (open)
-   The preamplifier's bandwidth is 119 to 155 MHz against the plan's 500 MHz, with
+   The preamplifier's bandwidth is 141 to 182 MHz against the plan's 500 MHz, with
    both stages limited by their gain-bandwidth product, and the second tail has
    only 0.15 V left at ss_cold. More current in the second stage with a lower load
    is the next trial. A single-ended pMOS stage over a resistor, with its output
@@ -407,21 +419,55 @@ Comparator threshold outside the offset bench's search
    ss_cold, and offset_after_swap read 118 degree. The bench now repeats a pass
    that finds no crossing over +/-30%.
 
-Extracted core loses slope at tt (open)
-   On the extracted core the slope at tt fell from 8.8 to 3.1 mV per degree, and
-   both holds sit about 60 mV above the schematic's at tt and ss_cold. The row on
-   the core alone read 1.056 degree at ss_cold and 6.16 at tt. Fewer segments in the
-   preamplifier's rsil loads made both corners worse (1.96 and 6.77), so the cause
-   is not their contacts. It stays open, and the row stands in signoff/pending.
+LO-rate wiring loaded the detector
+   On the first drawn core each LO-rate net carried 14 to 23 fF of wiring (rf_p
+   20.8, rf_n 22.6, quad_p 19.8 fF), as much as the arm capacitors and gates that
+   they feed at 49.5 GHz. The detector works near threshold as a square-law
+   multiplier, so K falls with the square of the swing. Adding the extracted
+   capacitances to the schematic as lumped capacitors reproduced the loss at tt
+   (slope from 8.84 to 1.36 mV per degree, holds 46 mV higher). The swap, driver,
+   arms, detector quad and replica are now one group, placed and wired by hand,
+   and the row code wires only the slow nets. The LO-rate nets carry 3.2 to 9.8 fF,
+   and the LO at the gates rose from 15 to 28 mV (44 mV on the schematic).
 
-Hold capacitors not in common centroid (open)
-   The two hold capacitors are single instances side by side, while their switches
-   and dummies are interleaved A B B A.
+Switching nets coupled into the IF chain
+   With the hand-wired group in place, the logic rows beside it coupled up to 1.5 fF
+   into the low-pass outputs, and one hold's bottom plate carried about 6 fF more
+   than the other's. The logic rows moved to the top with their spines on the left,
+   and the boost capacitors sit right above the hold switch row. The hold gates still
+   differ by 13.5 against 16.0 fF.
 
-Extracted core too slow for the whole-circuit benches (open)
-   The offset bench takes 11 to 12 CPU minutes a run on the extracted core against
-   2.4 on the schematic. At 30 samples that is more than CI can hold, so decide and
-   offset in signoff/lo_align.toml still simulate the schematic core.
+No operating point for the extracted core at ss_cold
+   The extracted core diverged to NaN through every fallback at ss_cold. The
+   configuration now sets rshunt to 1e12, which also brought an extracted offset run
+   from 10 to 12 CPU minutes down to about 5.
+
+Wider fingers in the driver's tail mirror
+   Four 25 um fingers in the driver's tail, against the 2 um fingers of its
+   diode, raised the tail current through the narrow-width effect until the
+   collectors sat 0.67 V below the bases. The tail keeps its 5 um fingers. Narrower
+   detector fingers (1.5 um) put the quad below the replica's threshold and were
+   dropped too.
+
+Extracted core misses the offset row (open)
+   With the hand-wired group, the revised preamplifier and the split hold
+   capacitors, the row on the extracted core alone reads 2.30 degree at tt, and at
+   ss_cold the slope comes out negative (-4.95 mV per degree), so the bench reports
+   999. The schematic reads 0.01 to 0.07 degree. A copy of the bench at ss_cold with
+   no phase step and a third bit shows two separate effects. Both holds move 13 to
+   16 mV from bit 1 to bit 2 and under 1 mV from bit 2 to bit 3, so the extracted
+   core is still settling during bit 1 after the LO starts, which the slope taken
+   from bits 1 and 2 reads as phase. The held difference at equal phase is also 13
+   to 16 mV after settling, against about 2 mV on the schematic, so something
+   differs between the two swap states that swapping does not cancel. The
+   settling needs the LO on for a bit before the first measured one, and the
+   difference needs the wiring of the two swap states compared net by net. The
+   row stands in signoff/pending.
+
+Hold capacitors in common centroid
+   The two hold capacitors were single instances side by side. Each is now two
+   8.12 um units (200.4 fF against 200.2 fF), placed A B B A with their switches and
+   dummies.
 
 Benches
 -------

@@ -22,12 +22,12 @@ DEVICES = {
     'xinv_swap_b_p':              ('pmos', ('1u', '0.13u', 1), 'swap_b swap vdd_cal'),
     'xnor_straight_na':           ('nmos', ('2u', '0.13u', 1), 'straight swap vss'),
     'xnor_straight_nb':           ('nmos', ('2u', '0.13u', 1), 'straight en_b vss'),
-    'xnor_straight_pa':           ('pmos', ('4u', '0.13u', 2), 'nor_straight_mid swap vdd_cal'),
-    'xnor_straight_pb':           ('pmos', ('4u', '0.13u', 2), 'straight en_b nor_straight_mid'),
+    'xnor_straight_pa':           ('pmos', ('4u', '0.13u', 1), 'nor_straight_mid swap vdd_cal'),
+    'xnor_straight_pb':           ('pmos', ('4u', '0.13u', 1), 'straight en_b nor_straight_mid'),
     'xnor_crossed_na':            ('nmos', ('2u', '0.13u', 1), 'crossed swap_b vss'),
     'xnor_crossed_nb':            ('nmos', ('2u', '0.13u', 1), 'crossed en_b vss'),
-    'xnor_crossed_pa':            ('pmos', ('4u', '0.13u', 2), 'nor_crossed_mid swap_b vdd_cal'),
-    'xnor_crossed_pb':            ('pmos', ('4u', '0.13u', 2), 'crossed en_b nor_crossed_mid'),
+    'xnor_crossed_pa':            ('pmos', ('4u', '0.13u', 1), 'nor_crossed_mid swap_b vdd_cal'),
+    'xnor_crossed_pb':            ('pmos', ('4u', '0.13u', 1), 'crossed en_b nor_crossed_mid'),
     'xswap_delay_r':              ('rppd', ('0.5u', '38u'), 'swap swap_rc'),
     'xswap_delay_c':              ('cmim', ('7u', '7u'), 'swap_rc vss'),
     'xinv_late_b_n':              ('nmos', ('0.5u', '0.13u', 1), 'swap_late_b swap_rc vss'),
@@ -59,7 +59,7 @@ DEVICES = {
     'xnand_eval_pa':              ('pmos', ('1u', '0.13u', 1), 'eval_b strobe_late vdd_cal'),
     'xnand_eval_pb':              ('pmos', ('1u', '0.13u', 1), 'eval_b en vdd_cal'),
     'xdiode':                     ('pmos', ('2u', '0.13u', 1), 'tail_gate tail_gate vdd_cal'),
-    'xconnect':                   ('nmos', ('8u', '0.13u', 2), 'tail_gate en ical'),
+    'xconnect':                   ('nmos', ('8u', '0.13u', 1), 'tail_gate en ical'),
     'xpark':                      ('pmos', ('1u', '0.13u', 1), 'tail_gate en vdd_cal'),
     'xbias_source':               ('pmos', ('6u', '0.13u', 3), 'bias tail_gate vdd_cal'),
     'xbias_load':                 ('rppd', ('1u', '9.7u'), 'bias vss'),
@@ -114,23 +114,36 @@ DEVICES = {
     'xdetector.xquad_3':          ('nmos', ('6u', '0.13u', 2), 'if_n lo_p rf_n'),
     'xdetector.xquad_4':          ('nmos', ('6u', '0.13u', 2), 'if_n lo_n rf_p'),
     'xdetector.xreplica':         ('nmos', ('20u', '0.13u', 4), 'gate_bias gate_bias bias'),
-    'xlowpass.xr2_p':             ('rppd', ('0.5u', '3.8u'), 'if_p filtered_p'),
-    'xlowpass.xr2_n':             ('rppd', ('0.5u', '3.8u'), 'if_n filtered_n'),
+    'xlowpass.xr2a_p':            ('rppd', ('0.5u', '1.9u'), 'if_p xlowpass.mid_p'),
+    'xlowpass.xr2a_n':            ('rppd', ('0.5u', '1.9u'), 'if_n xlowpass.mid_n'),
+    'xlowpass.xmid_p':            ('cmim', ('4u', '4u'), 'xlowpass.mid_p vss'),
+    'xlowpass.xmid_n':            ('cmim', ('4u', '4u'), 'xlowpass.mid_n vss'),
+    'xlowpass.xr2b_p':            ('rppd', ('0.5u', '1.9u'), 'xlowpass.mid_p filtered_p'),
+    'xlowpass.xr2b_n':            ('rppd', ('0.5u', '1.9u'), 'xlowpass.mid_n filtered_n'),
+    'xlowpass.xequalize_in':      ('nmos', ('1u', '0.13u', 1), 'if_p equalize if_n'),
     'xlowpass.xequalize':         ('nmos', ('1u', '0.13u', 1), 'filtered_p equalize filtered_n'),
-    'xpreamp.xtail_1':            ('pmos', ('50u', '0.13u', 10), 'xpreamp.tail_1 tail_gate vdd_cal'),
+    'xpreamp.xtail_1':            ('pmos', ('80u', '0.13u', 20), 'xpreamp.tail_1 tail_gate vdd_cal'),
     'xpreamp.xin_1p':             ('pmos', ('50u', '0.2u', 8), 'xpreamp.drop_1p filtered_n xpreamp.tail_1'),
     'xpreamp.xin_1n':             ('pmos', ('50u', '0.2u', 8), 'xpreamp.drop_1n filtered_p xpreamp.tail_1'),
-    'xpreamp.xload_1p':           ('rsil', ('0.5u', '500u'), 'xpreamp.drop_1p vss'),
-    'xpreamp.xload_1n':           ('rsil', ('0.5u', '500u'), 'xpreamp.drop_1n vss'),
-    'xpreamp.xsink_p':            ('nmos', ('22u', '0.5u', 2), 'xpreamp.drop_1p xpreamp.sink_gate vss'),
-    'xpreamp.xsink_n':            ('nmos', ('22u', '0.5u', 2), 'xpreamp.drop_1n xpreamp.sink_gate vss'),
-    'xpreamp.xsink_source':       ('pmos', ('2u', '0.13u', 1), 'xpreamp.sink_gate tail_gate vdd_cal'),
-    'xpreamp.xsink_diode':        ('nmos', ('4u', '0.5u', 1), 'xpreamp.sink_gate xpreamp.sink_gate vss'),
-    'xpreamp.xtail_2':            ('pmos', ('40u', '0.13u', 8), 'xpreamp.tail_2 tail_gate vdd_cal'),
-    'xpreamp.xin_2p':             ('pmos', ('80u', '0.13u', 10), 'amplified xpreamp.drop_1p xpreamp.tail_2'),
-    'xpreamp.xin_2n':             ('pmos', ('80u', '0.13u', 10), 'xpreamp.drop_2n xpreamp.drop_1n xpreamp.tail_2'),
-    'xpreamp.xload_2p':           ('rsil', ('0.5u', '140u'), 'amplified vss'),
-    'xpreamp.xload_2n':           ('rsil', ('0.5u', '140u'), 'xpreamp.drop_2n vss'),
+    'xpreamp.xreplica_1p':        ('pmos', ('5u', '0.2u', 2), 'xpreamp.sink_gate filtered_n xpreamp.tail_1'),
+    'xpreamp.xreplica_1n':        ('pmos', ('5u', '0.2u', 2), 'xpreamp.sink_gate filtered_p xpreamp.tail_1'),
+    'xpreamp.xsink_diode':        ('nmos', ('8u', '1u', 2), 'xpreamp.sink_gate xpreamp.sink_gate vss'),
+    'xpreamp.xsink_p':            ('nmos', ('36u', '1u', 8), 'xpreamp.drop_1p xpreamp.sink_gate vss'),
+    'xpreamp.xsink_n':            ('nmos', ('36u', '1u', 8), 'xpreamp.drop_1n xpreamp.sink_gate vss'),
+    'xpreamp.xload_1p':           ('rsil', ('0.5u', '520u'), 'xpreamp.drop_1p vss'),
+    'xpreamp.xload_1n':           ('rsil', ('0.5u', '520u'), 'xpreamp.drop_1n vss'),
+    'xpreamp.xtail_2':            ('pmos', ('90u', '0.13u', 18), 'xpreamp.tail_2 tail_gate vdd_cal'),
+    'xpreamp.xin_2p':             ('pmos', ('40u', '0.13u', 8), 'amplified xpreamp.drop_1p xpreamp.tail_2'),
+    'xpreamp.xin_2n':             ('pmos', ('40u', '0.13u', 8), 'xpreamp.drop_2n xpreamp.drop_1n xpreamp.tail_2'),
+    'xpreamp.xreplica_2p':        ('pmos', ('6u', '0.13u', 2), 'xpreamp.sink_gate_2 xpreamp.drop_1p xpreamp.tail_2'),
+    'xpreamp.xreplica_2n':        ('pmos', ('6u', '0.13u', 2), 'xpreamp.sink_gate_2 xpreamp.drop_1n xpreamp.tail_2'),
+    'xpreamp.xsink_diode_2':      ('nmos', ('8u', '1u', 2), 'xpreamp.sink_gate_2 xpreamp.sink_gate_2 vss'),
+    'xpreamp.xsink_2p':           ('nmos', ('18u', '1u', 2), 'amplified xpreamp.sink_gate_2 vss'),
+    'xpreamp.xsink_2n':           ('nmos', ('18u', '1u', 2), 'xpreamp.drop_2n xpreamp.sink_gate_2 vss'),
+    'xpreamp.xload_2p':           ('rsil', ('0.5u', '253u'), 'amplified vss'),
+    'xpreamp.xload_2n':           ('rsil', ('0.5u', '253u'), 'xpreamp.drop_2n vss'),
+    'xpreamp.xneutral_p':         ('cmim', ('3.7u', '3.7u'), 'filtered_n xpreamp.drop_1n'),
+    'xpreamp.xneutral_n':         ('cmim', ('3.7u', '3.7u'), 'filtered_p xpreamp.drop_1p'),
     'xhold_a.xboost':             ('cmim', ('4.1u', '4.1u'), 'xhold_a.top xhold_a.bottom'),
     'xhold_a.xcharge':            ('pmos', ('1u', '0.13u', 1), 'xhold_a.top xhold_a.gate vdd_cal xhold_a.top'),
     'xhold_a.xground':            ('nmos', ('1u', '0.13u', 1), 'xhold_a.bottom track_a_n vss'),
@@ -140,7 +153,8 @@ DEVICES = {
     'xhold_a.xrelease':           ('nmos', ('1u', '0.13u', 1), 'xhold_a.release track_a_n vss'),
     'xhold_a.xswitch':            ('nmos', ('2u', '0.13u', 1), 'amplified xhold_a.gate held_a'),
     'xhold_a.xdummy':             ('nmos', ('1u', '0.13u', 1), 'held_a track_a_n held_a'),
-    'xhold_a.xcap':               ('cmim', ('11.5u', '11.5u'), 'held_a vss'),
+    'xhold_a.xcap_1':             ('cmim', ('8.12u', '8.12u'), 'held_a vss'),
+    'xhold_a.xcap_2':             ('cmim', ('8.12u', '8.12u'), 'held_a vss'),
     'xhold_b.xboost':             ('cmim', ('4.1u', '4.1u'), 'xhold_b.top xhold_b.bottom'),
     'xhold_b.xcharge':            ('pmos', ('1u', '0.13u', 1), 'xhold_b.top xhold_b.gate vdd_cal xhold_b.top'),
     'xhold_b.xground':            ('nmos', ('1u', '0.13u', 1), 'xhold_b.bottom track_b_n vss'),
@@ -150,7 +164,8 @@ DEVICES = {
     'xhold_b.xrelease':           ('nmos', ('1u', '0.13u', 1), 'xhold_b.release track_b_n vss'),
     'xhold_b.xswitch':            ('nmos', ('2u', '0.13u', 1), 'amplified xhold_b.gate held_b'),
     'xhold_b.xdummy':             ('nmos', ('1u', '0.13u', 1), 'held_b track_b_n held_b'),
-    'xhold_b.xcap':               ('cmim', ('11.5u', '11.5u'), 'held_b vss'),
+    'xhold_b.xcap_1':             ('cmim', ('8.12u', '8.12u'), 'held_b vss'),
+    'xhold_b.xcap_2':             ('cmim', ('8.12u', '8.12u'), 'held_b vss'),
     'xcomparator.xtail':          ('pmos', ('8u', '0.13u', 2), 'xcomparator.tail eval_b vdd_cal'),
     'xcomparator.xin_p':          ('pmos', ('8u', '0.5u', 2), 'xcomparator.out_p held_a xcomparator.tail'),
     'xcomparator.xin_n':          ('pmos', ('8u', '0.5u', 2), 'xcomparator.out_n held_b xcomparator.tail'),
@@ -179,9 +194,9 @@ HALVES = {
 
 # Long resistors folded into this many series segments (odd, so both ends stay at opposite sides)
 SEGMENTS = {
-    'xswap_delay_r': 3, 'xdrive.xtrickle': 15, 'xquad.xpark_qp': 3, 'xquad.xpark_qn': 3,
+    'xswap_delay_r': 3, 'xdrive.xtrickle': 5, 'xquad.xpark_qp': 3, 'xquad.xpark_qn': 3,
     'xquad.xpark_dp': 3, 'xquad.xpark_dn': 3, 'xpreamp.xload_1p': 21, 'xpreamp.xload_1n': 21,
-    'xpreamp.xload_2p': 7, 'xpreamp.xload_2n': 7,
+    'xpreamp.xload_2p': 11, 'xpreamp.xload_2n': 11,
 }
 
 PORTS = 'ref_p ref_n str_p str_n swap hold_a hold_b strobe cal_en dec ical vdd_cal vss'.split()
@@ -191,53 +206,30 @@ PROBED = ['held_a', 'held_b']
 # 'ntap:NET' ties the well of the run of pMOS beside it. A row that starts with '@PITCH,FIRST'
 # centres its items on columns, FIRST um from the left and PITCH um apart.
 ROWS = [
-    # swap, taps below the switches, each kind on one centroid. Each tap, its bias resistor and its two
-    # switches share one column, so that the four tap nets are wired alike: tap wiring that differs
-    # between the paths is a phase offset that swapping cannot cancel.
-    '@8.7,8.7 xswap.xtap_rp xswap.xtap_rn xswap.xtap_sp xswap.xtap_sn',
-    '@8.7,8.7 xswap.xbias_rp xswap.xbias_rn xswap.xbias_sp xswap.xbias_sn',
-    '@4.35,2.175 ptap xswap.xstraight_rp xswap.xcrossed_rp xswap.xcrossed_rn xswap.xstraight_rn '
-    'xswap.xstraight_sp xswap.xcrossed_sp xswap.xcrossed_sn xswap.xstraight_sn ptap',
-
-    # gate driver
-    'xdrive.xcouple_p xdrive.xcouple_n',
-    'ptap xdrive.xload_p xdrive.xbase_p xdrive.xpair_p xdrive.xpair_n xdrive.xbase_n xdrive.xload_n ptap',
-    'ptap xdrive.xdiode xdrive.xtail xdrive.xpark ptap xdrive.xtrickle',
-
-    # quadrature arms, detector and low-pass
-    'xquad.xcq_p xquad.xcd_p xquad.xcd_n xquad.xcq_n',
-    'xquad.xrq_p xquad.xrd_p xquad.xpark_qp xquad.xpark_dp xlowpass.xr2_p xlowpass.xr2_n '
-    'xquad.xpark_dn xquad.xpark_qn xquad.xrd_n xquad.xrq_n',
-    'ptap xdetector.xquad_1#1 xdetector.xquad_2#1 xdetector.xquad_3#1 xdetector.xquad_4#1 '
-    'xdetector.xquad_4#2 xdetector.xquad_3#2 xdetector.xquad_2#2 xdetector.xquad_1#2 '
-    'xdetector.xreplica xlowpass.xequalize ptap',
-
-    # logic, bias and reference
-    'xswap_delay_r xbias_load xswap_delay_c xbias_decap xgate_decap',
-    'ptap xinv_en_b_n xinv_en_n xinv_swap_b_n xnor_straight_na xnor_straight_nb xnor_crossed_na '
-    'xnor_crossed_nb xinv_late_b_n xinv_late_n xmux_high_n xmux_low_n ptap',
-    'ntap:vdd_cal xinv_en_b_p xinv_en_p xinv_swap_b_p xnor_straight_pa xnor_straight_pb xnor_crossed_pa '
-    'xnor_crossed_pb xinv_late_b_p xinv_late_p xmux_high_p xmux_low_p xdrive.xreference ntap:vdd_cal',
-    'ntap:vdd_cal xnand_track_a_pa xnand_track_a_pb xnand_track_b_pa xnand_track_b_pb xdelay_1p xdelay_2p '
-    'xdelay_3p xdelay_4p xnand_eval_pa xnand_eval_pb xdiode xpark xbias_source xgate_source ntap:vdd_cal',
-    'ptap xnand_track_a_na xnand_track_a_nb xnand_track_b_na xnand_track_b_nb xdelay_1n xdelay_2n '
-    'xdelay_3n xdelay_4n xnand_eval_na xnand_eval_nb xconnect ptap',
+    # LO-rate part, placed and wired by hand, then the detector's low-pass and the driver's tail
+    'lo_group',
+    'ptap xlowpass.xequalize_in xlowpass.xequalize ptap',
+    'xlowpass.xmid_p xlowpass.xr2a_p xlowpass.xr2b_p xlowpass.xr2b_n xlowpass.xr2a_n xlowpass.xmid_n',
+    'ptap xdrive.xdiode xdrive.xtail xdrive.xpark ptap xdrive.xtrickle ntap:vdd_cal xdrive.xreference ntap:vdd_cal',
 
     # preamplifier
-    'ntap:vdd_cal xpreamp.xtail_1 xpreamp.xin_1p#1 xpreamp.xin_1n#1 xpreamp.xin_1n#2 xpreamp.xin_1p#2 '
-    'xpreamp.xsink_source ntap:vdd_cal',
-    'ntap:vdd_cal xpreamp.xin_2p xpreamp.xtail_2 xpreamp.xin_2n ntap:vdd_cal',
+    'xpreamp.xneutral_p xpreamp.xneutral_n',
+    'ntap:vdd_cal xpreamp.xreplica_1p xpreamp.xin_1p#1 xpreamp.xin_1n#1 xpreamp.xtail_1 xpreamp.xin_1n#2 '
+    'xpreamp.xin_1p#2 xpreamp.xreplica_1n ntap:vdd_cal',
+    'ntap:vdd_cal xpreamp.xreplica_2p xpreamp.xin_2p xpreamp.xtail_2 xpreamp.xin_2n xpreamp.xreplica_2n ntap:vdd_cal',
     'ptap xpreamp.xsink_p xpreamp.xsink_diode xpreamp.xsink_n ptap',
+    'ptap xpreamp.xsink_2p xpreamp.xsink_diode_2 xpreamp.xsink_2n ptap',
     'xpreamp.xload_1p xpreamp.xload_2p xpreamp.xload_2n xpreamp.xload_1n',
 
-    # holds, A on the left and B mirrored on the right, boosted nodes kept away from the comparator
-    'ntap:xhold_a.top xhold_a.xcharge xhold_a.xconnect xhold_a.xboost '
-    'xhold_b.xboost xhold_b.xconnect xhold_b.xcharge ntap:xhold_b.top',
+    # Holds, A on the left and B mirrored on the right. The boost capacitors sit right above the switch row,
+    # since a bottom plate that needed a spine picked up up to 6 fF more on one side than on the other.
     'ptap xhold_a.xground xhold_a.xfollow xhold_a.xrelease_cascode xhold_a.xrelease '
     'xhold_a.xswitch#1 xhold_b.xswitch#1 xhold_a.xdummy#1 xhold_b.xdummy#1 '
     'xhold_b.xdummy#2 xhold_a.xdummy#2 xhold_b.xswitch#2 xhold_a.xswitch#2 '
     'xhold_b.xrelease xhold_b.xrelease_cascode xhold_b.xfollow xhold_b.xground ptap',
-    'xhold_a.xcap xhold_b.xcap',
+    'ntap:xhold_a.top xhold_a.xcharge xhold_a.xconnect xhold_a.xboost '
+    'xhold_b.xboost xhold_b.xconnect xhold_b.xcharge ntap:xhold_b.top',
+    'xhold_a.xcap_1 xhold_b.xcap_1 xhold_b.xcap_2 xhold_a.xcap_2',
 
     # comparator, the tail halves between the input halves so that eval_b lies alike beside both inputs
     'ntap:vdd_cal xcomparator.xin_p#1 xcomparator.xtail#1 xcomparator.xin_n#1 xcomparator.xin_n#2 '
@@ -246,13 +238,21 @@ ROWS = [
     'ptap xcomparator.xcross_np xcomparator.xreset_op xcomparator.xreset_on xcomparator.xcross_nn '
     'xcomparator.xnor_q_n1 xcomparator.xnor_q_n2 xcomparator.xnor_qb_n1 xcomparator.xnor_qb_n2 '
     'xcomparator.xbuf_n ptap',
+
+    # logic, bias and reference, above the analog rows and clear of the detector output
+    'xswap_delay_r xbias_load xswap_delay_c xbias_decap xgate_decap',
+    'ptap xinv_en_b_n xinv_en_n xinv_swap_b_n xnor_straight_na xnor_straight_nb xnor_crossed_na '
+    'xnor_crossed_nb xinv_late_b_n xinv_late_n xmux_high_n xmux_low_n ptap',
+    'ntap:vdd_cal xinv_en_b_p xinv_en_p xinv_swap_b_p xnor_straight_pa xnor_straight_pb xnor_crossed_pa '
+    'xnor_crossed_pb xinv_late_b_p xinv_late_p xmux_high_p xmux_low_p ntap:vdd_cal',
+    'ntap:vdd_cal xnand_track_a_pa xnand_track_a_pb xnand_track_b_pa xnand_track_b_pb xdelay_1p xdelay_2p '
+    'xdelay_3p xdelay_4p xnand_eval_pa xnand_eval_pb xdiode xpark xbias_source xgate_source ntap:vdd_cal',
+    'ptap xnand_track_a_na xnand_track_a_nb xnand_track_b_na xnand_track_b_nb xdelay_1n xdelay_2n '
+    'xdelay_3n xdelay_4n xnand_eval_na xnand_eval_nb xconnect ptap',
 ]
 
-# Nets at the LO rate choose their spines first
-FAST = 'quad_p quad_n direct_p direct_n drive_p drive_n lo_p lo_n rf_p rf_n ref_p ref_n str_p str_n'.split()
-
-# Both paths' taps and ports, wired alike: each group shares one track in every channel
-SHARED = ['xswap.tap_rp xswap.tap_rn xswap.tap_sp xswap.tap_sn', 'ref_p ref_n str_p str_n']
+# Logic nets run their spines left of the rows, away from the detector output, preamplifier and holds
+LOGIC = 'equalize straight crossed swap swap_b swap_rc swap_late swap_late_b hold_a hold_b strobe en en_b'.split()
 
 # Pairs whose tracks span the same length in every channel that they share
 MATCHED = ['xcomparator.out_p xcomparator.out_n', 'xcomparator.q_int xcomparator.qb_int', 'held_a held_b',
@@ -260,8 +260,8 @@ MATCHED = ['xcomparator.out_p xcomparator.out_n', 'xcomparator.q_int xcomparator
 
 # Quiet nets keep a free track and four spine pitches to every neighbour. Without them the
 # boosted node of hold B coupled 3 fF into held_a.
-QUIET = FAST + [
-    'xswap.tap_rp', 'xswap.tap_rn', 'xswap.tap_sp', 'xswap.tap_sn', 'if_p', 'if_n', 'filtered_p', 'filtered_n',
+QUIET = [
+    'if_p', 'if_n', 'xlowpass.mid_p', 'xlowpass.mid_n', 'filtered_p', 'filtered_n',
     'xpreamp.drop_1p', 'xpreamp.drop_1n', 'xpreamp.drop_2n', 'amplified', 'held_a', 'held_b', 'eval_b',
     'xcomparator.out_p', 'xcomparator.out_n', 'xcomparator.q_int', 'xcomparator.qb_int',
 ]
@@ -299,9 +299,10 @@ class Drawing:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell('cal_core')
         self.index = {name: self.layout.layer(*gds) for name, gds in LAYER.items()}
+        self.target = self.top
 
     def box(self, layer, x1, y1, x2, y2):
-        self.top.shapes(self.index[layer]).insert(
+        self.target.shapes(self.index[layer]).insert(
             db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
     def via(self, name, x, y):
@@ -343,6 +344,7 @@ class Part:
         self.extra = extra
         self.pins = pins
         self.bulk = None
+        self.labels = []
         boxes = [cell.dbbox()] + [db.DBox(*coords) for _, coords in extra]
         self.bbox = boxes[0]
         for b in boxes[1:]:
@@ -449,7 +451,290 @@ def ntap(drawing, net):
     return part
 
 
+# Orientations as (rotation in quarter turns, mirror about the x axis first)
+R0, R180, FLIP_Y, FLIP_X = (0, False), (2, False), (0, True), (2, True)
+
+
+class Group:
+    """Devices placed by hand in a cell of their own, with hand-drawn wires."""
+
+    def __init__(self, drawing, name):
+        self.drawing = drawing
+        self.cell = drawing.layout.create_cell(name)
+        self.pins = {}
+        self.exits = []
+        self.labels = []
+
+    def put(self, item, net, x, y, orientation=R0):
+        """Places item so that its first pin on net lands at (x, y), or its origin there when net is None."""
+        part = make_part(self.drawing, item)
+        turn = db.DTrans(orientation[0], orientation[1], 0, 0)
+        if net is None:
+            dx, dy = x, y
+        else:
+            anchor = turn * db.DPoint(*next(p[2] for p in part.pins if p[0] == net))
+            dx, dy = grid(x - anchor.x), grid(y - anchor.y)
+        trans = db.DTrans(orientation[0], orientation[1], dx, dy)
+        self.cell.insert(db.DCellInstArray(part.cell.cell_index(), trans))
+        for layer, coords in part.extra:
+            b = trans * db.DBox(*coords)
+            self.cell.shapes(self.drawing.index[layer]).insert(b)
+        for pin_net, _, point, _ in part.pins:
+            p = trans * db.DPoint(*point)
+            self.pins.setdefault((item, pin_net), (grid(p.x), grid(p.y)))
+        return part
+
+    def pin(self, item, net):
+        return self.pins[(item, net)]
+
+    def wire(self, layer, x1, y1, x2, y2, width=WIRE):
+        self.drawing.target = self.cell
+        self.drawing.wire(layer, x1, y1, x2, y2, width)
+        self.drawing.target = self.drawing.top
+
+    def path(self, layer, points, width=WIRE):
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            self.wire(layer, x1, y1, x2, y2, width)
+
+    def stack(self, x, y, low, high):
+        """Vias from Metal<low> up to Metal<high> at one point."""
+        self.drawing.target = self.cell
+        for level in range(low, high):
+            self.drawing.via('Via%d' % level, x, y)
+        # pads of the minimum area where the stack passes through a metal, and on Metal4
+        for level in [m for m in range(low, high + 1) if low < m < high or m == 4]:
+            self.drawing.box('Metal%d' % level, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.drawing.target = self.drawing.top
+
+    def exit(self, net, layer, x, y):
+        self.exits.append((net, layer, (x, y), +1))
+
+
+def lo_group(drawing):
+    """Swap, gate driver, quadrature arms and detector, placed and wired by hand.
+
+    The slow nets leave up the edges and at the top, where the rows' channels take them over.
+    """
+    group = Group(drawing, 'lo_group')
+    put, pin, wire, path, stack = group.put, group.pin, group.wire, group.path, group.stack
+    center = 17.44
+
+    def mirror(x):
+        return grid(2 * center - x)
+
+    # Taps below, switches above them, each tap centred between its two switches. Every tap column
+    # is drawn alike, since a difference between the two paths is an offset that swapping keeps.
+    switch_x = [grid(2.18 + 4.36 * i) for i in range(8)]
+    tap_x = [grid(4.36 + 8.72 * j) for j in range(4)]
+    switches = ['xswap.xstraight_rp', 'xswap.xcrossed_rp', 'xswap.xcrossed_rn', 'xswap.xstraight_rn',
+                'xswap.xstraight_sp', 'xswap.xcrossed_sp', 'xswap.xcrossed_sn', 'xswap.xstraight_sn']
+    taps = ['rp', 'rn', 'sp', 'sn']
+    ports = ['ref_p', 'ref_n', 'str_p', 'str_n']
+    tap_y, switch_y = 11.0, 16.2
+    drain_y = switch_y + 1.5
+    straight_y, crossed_y = switch_y - 1.9, switch_y - 1.2
+    for j, tap in enumerate(taps):
+        net = 'xswap.tap_' + tap
+        put('xswap.xtap_' + tap, net, tap_x[j], tap_y, R180)
+        port = pin('xswap.xtap_' + tap, ports[j])
+        group.labels.append((ports[j],) + port)
+        wire('Metal4', port[0], port[1] - 0.2, port[0], port[1] + 0.2, 0.4)
+        put('xswap.xbias_' + tap, net, tap_x[j], drain_y, FLIP_Y)
+        wire('Metal4', tap_x[j], tap_y, tap_x[j], drain_y)
+        stack(tap_x[j], drain_y, 1, 4)
+        stack(tap_x[j], pin('xswap.xbias_' + tap, 'bias')[1], 1, 2)
+    for i, name in enumerate(switches):
+        put(name, None, grid(switch_x[i] - 1.17), switch_y)
+        drain = pin(name, DEVICES[name][2].split()[0])
+        stack(drain[0], drain[1], 2, 3)
+        gate_x, gate_y = pin(name, DEVICES[name][2].split()[1])
+        stack(gate_x, gate_y, 1, 2)
+        if 'straight' in name:
+            wire('Metal2', gate_x, gate_y, gate_x, straight_y, 0.2)
+        else:
+            wire('Metal2', gate_x, gate_y, gate_x, crossed_y, 0.2)
+            stack(gate_x, crossed_y, 2, 3)
+    for j in range(4):
+        left, right = switch_x[2 * j] - 0.51, switch_x[2 * j + 1] - 0.51
+        wire('Metal3', left, drain_y, right, drain_y)
+    bias_y = pin('xswap.xbias_rp', 'bias')[1]
+    wire('Metal2', -1.0, bias_y, tap_x[-1], bias_y)
+    wire('Metal2', -1.6, straight_y, switch_x[-1], straight_y)
+    wire('Metal3', -2.2, crossed_y, switch_x[6], crossed_y)
+    for x in (switch_x[-1] + 1.8, -0.8):
+        put('ptap', None, x, switch_y + 0.5)
+
+    # Swap outputs on four tracks of equal length. Each lies beside its in-phase neighbour, and
+    # the two antiphase middle tracks are spaced wider, since their coupling counts twice.
+    track = {'quad_p': 20.4, 'direct_p': 21.6, 'direct_n': 23.4, 'quad_n': 24.6}
+    for name in switches:
+        net = DEVICES[name][2].split()[2]
+        x, y = pin(name, net)
+        stack(x, y, 1, 2)
+        wire('Metal2', x, y, x, track[net], 0.2)
+        stack(x, track[net], 2, 3)
+    source_x = [x - 1.02 for x in switch_x]
+    spans = {'quad_p': (source_x[0], source_x[5]), 'quad_n': (source_x[1], source_x[6]),
+             'direct_p': (source_x[1], source_x[6]), 'direct_n': (source_x[2], source_x[7])}
+    for net, (low, high) in spans.items():
+        wire('Metal3', low, track[net], high, track[net])
+
+    # coupling and channel arm capacitors, each over its own park resistor
+    arm_y = track['quad_n'] + 1.8
+    arms = [('xquad.xcd_p', 'direct_p', 'xquad.xpark_dp', grid(6.54), FLIP_X),
+            ('xdrive.xcouple_p', 'quad_p', 'xquad.xpark_qp', grid(13.08), FLIP_X),
+            ('xdrive.xcouple_n', 'quad_n', 'xquad.xpark_qn', mirror(13.08), R0),
+            ('xquad.xcd_n', 'direct_n', 'xquad.xpark_dn', mirror(6.54), R0)]
+    for cap, net, park, x, side in arms:
+        put(cap, net, x, arm_y, R180)
+        put(park, net, x, arm_y - 1.0, side)
+        wire('Metal4', x, track[net], x, arm_y)
+        stack(x, track[net], 3, 4)
+        stack(x, arm_y - 1.0, 1, 4)
+    park_bias_y = pin('xquad.xpark_dp', 'bias')[1]
+    for _, _, park, _, _ in arms:
+        stack(pin(park, 'bias')[0], park_bias_y, 1, 3)
+    wire('Metal3', -1.0, park_bias_y, pin('xquad.xpark_dn', 'bias')[0], park_bias_y)
+
+    # gate driver
+    base_y = pin('xdrive.xcouple_p', 'xdrive.base_p')[1]
+    pair_y = base_y + 3.9
+    vdd_y = base_y + 4.56
+    put('xdrive.xpair_p', None, grid(13.08), pair_y)
+    put('xdrive.xpair_n', None, mirror(13.08), pair_y, FLIP_X)
+    for side, edge in (('p', -2.8), ('n', mirror(-2.8))):
+        other = 'n' if side == 'p' else 'p'
+        pair = 'xdrive.xpair_' + side
+        base = 'xdrive.base_' + side
+        drive = 'drive_' + other
+        x = pin('xdrive.xcouple_' + side, base)[0]
+        resistor_x = grid(8.74) if side == 'p' else mirror(8.74)
+        load_x = grid(6.4) if side == 'p' else mirror(6.4)
+        put('xdrive.xbase_' + side, base, resistor_x, base_y, FLIP_Y)
+        put('xdrive.xload_' + other, 'vdd_cal', load_x, vdd_y)
+        stack(x, base_y, 2, 4)
+        stack(resistor_x, base_y, 1, 2)
+        path('Metal2', [(resistor_x, base_y), (x, base_y), pin(pair, base)])
+        stack(*pin(pair, base), 1, 2)
+        for device in ('xdrive.xbase_' + side, 'xdrive.xload_' + other):
+            stack(*pin(device, 'vdd_cal'), 1, 2)
+        wire('Metal2', edge, vdd_y, resistor_x, vdd_y)
+        stack(edge, vdd_y, 2, 4)
+
+        # collector up to the gate arm capacitor, load beside it
+        collector = pin(pair, drive)
+        load = pin('xdrive.xload_' + other, drive)
+        stack(*collector, 1, 2)
+        stack(*load, 1, 2)
+        arm = (collector[0], pair_y + 5.3)
+        wire('Metal2', collector[0], collector[1], arm[0], arm[1])
+        wire('Metal2', load[0], load[1], collector[0], load[1])
+        stack(arm[0], arm[1], 2, 4)
+        put('xquad.xcq_' + other, drive, arm[0], arm[1], R180)
+    emitters = [pin('xdrive.xpair_p', 'xdrive.emitter'), pin('xdrive.xpair_n', 'xdrive.emitter')]
+    for x, y in emitters:
+        stack(x, y, 2, 3)
+    wire('Metal3', emitters[0][0], pair_y, emitters[1][0], pair_y)
+    stack(center, pair_y, 3, 4)
+
+    # gate arm resistors and the two LO buses under the detector
+    lo_y = pin('xquad.xcq_n', 'lo_n')[1]
+    lo_p_y = lo_y + 1.2
+    gate_bias_y = None
+    for side, x, edge in (('n', grid(8.54), -3.4), ('p', mirror(8.54), mirror(-3.4))):
+        name = 'xquad.xrq_' + side
+        put(name, 'lo_' + side, x, lo_y, FLIP_Y)
+        stack(x, lo_y, 1, 3 if side == 'n' else 2)
+        gate_bias_y = pin(name, 'gate_bias')[1]
+        stack(x, gate_bias_y, 1, 3)
+        wire('Metal3', edge, gate_bias_y, x, gate_bias_y)
+        stack(edge, gate_bias_y, 3, 4)
+    stack(pin('xquad.xcq_n', 'lo_n')[0], lo_y, 3, 4)
+    lo_p_x = pin('xquad.xcq_p', 'lo_p')[0]
+    wire('Metal4', lo_p_x, lo_y, lo_p_x, lo_p_y)
+    stack(lo_p_x, lo_p_y, 3, 4)
+    rq_p_x = mirror(8.54)
+    wire('Metal2', rq_p_x, lo_y, rq_p_x, lo_p_y, 0.3)
+    stack(rq_p_x, lo_p_y, 2, 3)
+
+    # detector quad, halves in common centroid, with its replica at the right
+    quad_y = lo_p_y + 1.0
+    top = quad_y + 8.0
+    halves = ['xdetector.xquad_1#1', 'xdetector.xquad_2#1', 'xdetector.xquad_3#1', 'xdetector.xquad_4#1',
+              'xdetector.xquad_4#2', 'xdetector.xquad_3#2', 'xdetector.xquad_2#2', 'xdetector.xquad_1#2']
+    bus = {'lo_n': lo_y, 'lo_p': lo_p_y, 'rf_p': quad_y + 3.6, 'rf_n': quad_y + 4.8, 'if_p': quad_y + 6.0,
+           'if_n': quad_y + 7.2}
+    half_x = [grid(center - 6.74 + 1.81 * i) for i in range(8)]
+    for i, name in enumerate(halves):
+        put(name, None, half_x[i], quad_y)
+        drain, gate, source = DEVICES[name.split('#')[0]][2].split()
+        for net in (drain, gate, source):
+            x, y = pin(name, net)
+            stack(x, y, 1, 2)
+            wire('Metal2', x, y, x, bus[net], 0.2)
+            stack(x, bus[net], 2, 3)
+    wire('Metal3', 8.54, lo_y, pin(halves[6], 'lo_n')[0], lo_y)
+    wire('Metal3', pin(halves[0], 'lo_p')[0], lo_p_y, rq_p_x, lo_p_y)
+    first, last = pin(halves[0], 'if_p')[0], pin(halves[7], 'if_p')[0]
+    for net in ('if_p', 'if_n'):
+        wire('Metal3', first, bus[net], last, bus[net])
+    for net, x in (('if_p', grid(center - 1.81)), ('if_n', grid(center + 1.81))):
+        stack(x, bus[net], 2, 3)
+        wire('Metal2', x, bus[net], x, top, 0.2)
+        group.exit(net, 'Metal2', x, top)
+
+    # channel arm outputs up both sides to the detector sources, with their bias resistors on top
+    rf_left = pin(halves[7], 'rf_p')[0]
+    for side, cap, x in (('p', 'xquad.xcd_p', grid(6.54)), ('n', 'xquad.xcd_n', mirror(6.54))):
+        net = 'rf_' + side
+        y = pin(cap, net)[1]
+        wire('Metal4', x, y, x, bus[net])
+        stack(x, bus[net], 3, 4)
+        put('xquad.xrd_' + side, net, x, bus[net])
+        stack(x, bus[net], 1, 3)
+        bias = pin('xquad.xrd_' + side, 'bias')
+        stack(*bias, 1, 2)
+        wire('Metal2', bias[0], bias[1], bias[0], top, 0.2)
+        group.exit('bias', 'Metal2', bias[0], top)
+    wire('Metal3', grid(6.54), bus['rf_p'], rf_left, bus['rf_p'])
+    wire('Metal3', mirror(rf_left), bus['rf_n'], mirror(6.54), bus['rf_n'])
+
+    replica = 'xdetector.xreplica'
+    put(replica, None, grid(half_x[-1] + 1.83), quad_y)
+    drain_x = pin(replica, 'gate_bias')[0]
+    gate_y = quad_y - 0.345
+    stack(drain_x, gate_y, 1, 2)
+    wire('Metal2', drain_x, gate_y, drain_x, top, 0.2)
+    group.exit('gate_bias', 'Metal2', drain_x, top)
+    source = pin(replica, 'bias')
+    stack(*source, 1, 2)
+    wire('Metal2', source[0], source[1], source[0], top, 0.2)
+    group.exit('bias', 'Metal2', source[0], top)
+    for x in (half_x[0] - 2.0, 27.9):
+        put('ptap', None, x, quad_y + 0.2)
+
+    wire('Metal4', center, pair_y, center, top)
+    group.exit('xdrive.emitter', 'Metal4', center, top)
+
+    # slow nets up the edges
+    for net, x, low in (('bias', -1.0, bias_y), ('straight', -1.6, straight_y), ('crossed', -2.2, crossed_y), ('vdd_cal', -2.8, vdd_y),
+                        ('gate_bias', -3.4, gate_bias_y), ('vdd_cal', mirror(-2.8), vdd_y),
+                        ('gate_bias', mirror(-3.4), gate_bias_y)):
+        wire('Metal4', x, low, x, top)
+        group.exit(net, 'Metal4', x, top)
+    stack(-1.0, bias_y, 2, 4)
+    stack(-1.0, park_bias_y, 3, 4)
+    stack(-1.6, straight_y, 2, 4)
+    stack(-2.2, crossed_y, 3, 4)
+
+    part = Part(group.cell, [], group.exits)
+    part.labels = group.labels
+    return part
+
+
 def make_part(drawing, item):
+    if item == 'lo_group':
+        return lo_group(drawing)
     if item == 'ptap':
         return ptap(drawing)
     if item.startswith('ntap:'):
@@ -469,25 +754,16 @@ def make_part(drawing, item):
     return hbt(drawing, size[0], nets)
 
 
-def slots(nets, spans):
-    """Track index of each net in a channel, with a free track on either side of a quiet net.
-
-    The nets of a SHARED group take one track together where their spans do not overlap."""
-    groups = {net: group.split() for group in SHARED for net in group.split()}
+def slots(nets):
+    """Track index of each net in a channel, with a free track on either side of a quiet net."""
     index = {}
     k = 0
     for net in nets:
         if net in index:
             continue
-        members = [net]
-        if net in groups:
-            ordered = sorted((m for m in groups[net] if m in nets), key=lambda m: spans[m][0])
-            if all(spans[a][1] + 1.0 < spans[b][0] for a, b in zip(ordered, ordered[1:])):
-                members = ordered
         if net in QUIET:
             k += 1
-        for member in members:
-            index[member] = k
+        index[net] = k
         k += 2 if net in QUIET else 1
     return index, k
 
@@ -518,7 +794,6 @@ def draw():
 
     # Columns first, then rows bottom-up, each between its two channels
     offsets = []
-    spans = {}
     for r, parts in enumerate(rows):
         x = 0.0
         offsets.append([])
@@ -531,22 +806,19 @@ def draw():
             dx = grid(x - part.bbox.left)
             offsets[r].append(dx)
             x += part.bbox.width() + GAP
-            for net, _, (px, _), _ in part.pins:
-                low, high = spans.get(net, (px + dx, px + dx))
-                spans[net] = (min(low, px + dx), max(high, px + dx))
 
     y = 0.0
     placed = []
     track_y = {}
     for r, parts in enumerate(rows):
-        below, count = slots(channels[2 * r], spans)
+        below, count = slots(channels[2 * r])
         y += 0.8
         for net, k in below.items():
             track_y[(2 * r, net)] = y + PITCH * (count - 1 - k)
         y = grid(y + PITCH * count + 0.6)
         placed.append([(part, dx, grid(y - part.bbox.bottom)) for part, dx in zip(parts, offsets[r])])
         y = grid(y + max(p.bbox.height() for p in parts) + 0.8)
-        above, count = slots(channels[2 * r + 1], spans)
+        above, count = slots(channels[2 * r + 1])
         for net, k in above.items():
             track_y[(2 * r + 1, net)] = y + PITCH * k
         y += PITCH * count + 0.2
@@ -559,6 +831,8 @@ def draw():
             drawing.top.insert(db.DCellInstArray(part.cell.cell_index(), db.DTrans(dx, dy)))
             for layer, (x1, y1, x2, y2) in part.extra:
                 drawing.box(layer, x1 + dx, y1 + dy, x2 + dx, y2 + dy)
+            for net, x, y in part.labels:
+                drawing.label(net, x + dx, y + dy)
             if part.bulk:
                 b = part.bbox.moved(dx, dy)
                 wells[part.bulk] = wells[part.bulk] + b if part.bulk in wells else b
@@ -588,7 +862,7 @@ def draw():
     for (channel, net) in track_y:
         appears.setdefault(net, []).append(channel)
     spined = [n for n in appears if len(appears[n]) > 1 or n in PORTS or n in PROBED]
-    spined.sort(key=lambda n: (n not in FAST, n))
+    spined.sort()
     spine_x = {}
     spine_y = {}
     left = 0
@@ -598,15 +872,12 @@ def draw():
         spine_y[net] = (low, high)
         xs = sorted({x for c in appears[net] for x in stub_x[(c, net)]})
         middle = (xs[0] + xs[-1]) / 2
-        shifts = [0] if any(net in group.split() for group in SHARED) else [0, 1, -1, 2, -2, 3, -3, 4, -4]
-        candidates = [(abs(k), abs(x - middle), grid(x + PITCH * k)) for x in xs for k in shifts]
-        for _, _, x in sorted(candidates):
+        candidates = [(abs(k), abs(x - middle), grid(x + PITCH * k)) for x in xs for k in range(-4, 5)]
+        for _, _, x in [] if net in LOGIC else sorted(candidates):
             if all(other == net or abs(x - ox) >= clearance(net, other) or oy2 + 0.6 <= low or oy1 - 0.6 >= high
                    for other, ox, oy1, oy2 in metal4):
                 break
         else:
-            if any(net in group.split() for group in SHARED):
-                raise SystemExit('no spine for %s among its own stubs' % net)
             left += 1 if net in QUIET else 0
             x = SPINE_X - PITCH * left
             left += 2 if net in QUIET else 1

@@ -285,7 +285,7 @@ Comparator threshold of 3.4 mV inside the core
    injection landed in the decision. Four inverters now delay the strobe, which
    leaves 2.1 mV at tt.
 
-Held voltages clip at ss_cold with mismatch (open)
+Held voltages clip at ss_cold with mismatch
    In 2 of 3 samples the holds sat at 0.40 V and 0.03 V, outside the linear range
    of 0.12 to 0.37 V. The preamplifier's offset is multiplied by its gain of 36,
    and the residual of hold A minus hold B at equal phase is 7 to 11 mV, which at
@@ -293,7 +293,9 @@ Held voltages clip at ss_cold with mismatch (open)
    sample stayed within 1 degree (best 0.32), several clipped, and 7 samples
    stopped at the operating point with timestep too small. signoff also notes
    that some operating points of the offset bench converged only through
-   ngspice's transient fallback. The offset_after_swap row stays pending.
+   ngspice's transient fallback. With the revised core and the preamplifier of
+   replica-fed sinks, all 30 samples at ss_cold are within 1 degree (worst 0.94,
+   `signoff sim signoff/lo_align.toml offset --corner ss_cold -j 8`, schematic).
 
 Calibration chain toward the specification (open)
    A revision of the core with a limiting npn13G2 gate driver (2 mA, 390 ohm

@@ -474,6 +474,14 @@ Hold capacitors in common centroid
 Benches
 -------
 
+decide over its time budget at ss_cold (open)
+   In the clean-clone CI run of commit bdc0cca, with eight runs on eight cores,
+   decide took 23 CPU minutes at ss_cold, 20 at tt and ff_hot and 16 at ss_hot,
+   against a budget of 20 a corner. The revised preamplifier and low-pass added
+   eight transistors to the core, and on the core before them decide had taken 18
+   minutes at tt and ss_hot. Shorter passes, or fewer devices in the core during
+   decide, are still to be tried.
+
 Bracket of the decide bench taken with cal_en low
    For a few runs on 2026-12-20 the decide bench took its bracket from phases with
    cal_en low. That leaves out the reference path's half-LSB element, which is on

@@ -29,29 +29,22 @@ cancel. Only hold mismatch and comparator offset remain, divided by the preampli
 
 ## Results
 
-The calibration core is drawn (layout/cal_core.py) and has its own sign-off configuration,
-signoff/cal_core.toml, with DRC, LVS and one row on its extracted netlist. The whole-circuit
-benches of signoff/lo_align.toml still simulate the core's schematic, so every figure in the
-first table comes from the schematic. The figures are from one run of `.ci/run` in a clean
-clone on 2026-12-20 (commit 36682d2), which runs every configuration, except decision and
-align_every_corner. That run's decide bench took its bracket with cal_en low, which leaves out
-the reference path's half-LSB element (doc/failures.rst), so those two rows come from
-`signoff sim signoff/lo_align.toml decide --corner C` runs of the corrected bench on the same
-day. A figure that misses its limit stands in [signoff/pending](signoff/pending) with its
-reason, and CI prints that list. In the same run signoff/cal_core.toml ended SIGNOFF FAIL,
-because its pending row did not cover the item offset_after_swap/schematic, and the row has
-been widened since.
+The whole-circuit benches of signoff/lo_align.toml simulate the calibration core's schematic,
+so every figure in the first table comes from the schematic. The figures are from one run of
+`.ci/run` in a clean clone on 2026-12-20 (commit bdc0cca), which runs every configuration. A
+figure that misses its limit stands in [signoff/pending](signoff/pending) with its reason, and
+CI prints that list.
 
 | row | limit | figure | corners |
 |---|---|---|---|
-| align_typical | at most 3 deg | 0.47 deg (reference trim 21, search ends on 22) | tt |
-| power | at most 80 mW | 61.4 mW | tt |
-| decision | 1 | 1 at every corner with the corrected bench (1, 0, 1, 1 with the cal_en-low bracket) | tt, ss_cold, ss_hot, ff_hot |
-| align_every_corner | at most 3 deg | 0.80, 0.33, 0.78, 0.73 deg with the corrected bench | tt, ss_cold, ss_hot, ff_hot |
+| align_typical | at most 3 deg | 0.47 deg (search ends on code 22) | tt |
+| power | at most 80 mW | 62.0 mW | tt |
+| decision | 1 | 1 at every corner | tt, ss_cold, ss_hot, ff_hot |
+| align_every_corner | at most 3 deg | 0.80, 0.32, 0.78, 0.73 deg | tt, ss_cold, ss_hot, ff_hot |
 | tripler_lock | at most 2 deg | 0.51, 1.03, no lock, 1.16 deg | tt, ss_cold, ss_hot, ff_hot |
 | tripler_start | at most 10 ns | 7.23, 8.02, no lock, 8.39 ns | tt, ss_cold, ss_hot, ff_hot |
-| offset_after_swap | at most 1 deg | 27 of 30 samples within 1 deg (worst 1.64) | ss_cold, 30 samples |
-| cal_current_after_done | at most 5 uA | 2.95 uA | ff_hot |
+| offset_after_swap | at most 1 deg | 30 of 30 samples within 1 deg (worst 0.94) | ss_cold, 30 samples |
+| cal_current_after_done | at most 5 uA | 3.23 uA | ff_hot |
 | calibrated_error, model_yield, model_agreement | | not built yet | |
 | logic and flow rows | | not built yet | |
 | amplitude_mismatch (stretch) | at most 0.35 dB | 1.48, 2.52, no lock, 1.14 dB | tt, ss_cold, ss_hot, ff_hot |
@@ -61,21 +54,32 @@ The decide bench feeds the reference path through about 4 ohm of extra input rou
 alignment falls a few codes and a fraction away from the reference code, as it will between
 real paths. It finds the two codes that bracket alignment from phases taken with cal_en high,
 so that the reference path's half-LSB element is on as in a detection, runs a detection at the
-upper code and then at the lower one, and measures both codes with cal_en low. The error is that of the code the comparator selects, so it holds the
-quantization (at most half an LSB) and any wrong decision. Phases are read as the 49.5 GHz
-component over 48 output cycles.
+upper code and then at the lower one, and measures both codes with cal_en low. The error is
+that of the code the comparator selects, so it holds the quantization (at most half an LSB) and
+any wrong decision. Phases are read as the 49.5 GHz component over 48 output cycles.
 
-The drawn core (signoff/cal_core.toml, same run) is 118.6 by 479.6 um, has no DRC error and
-matches its schematic in LVS, and the planted layout fault (one swap switch drawn 10 um wide
-instead of 12) is caught by LVS. Its row, offset after swapping on the extracted core alone,
-read 1.056 deg at ss_cold and 5.64 deg at tt against 1 deg, so it stands in signoff/pending.
+The drawn core (signoff/cal_core.toml, same run) is 138.8 by 479.5 um and ends SIGNOFF OPEN. It
+has no DRC error, matches its schematic in LVS, and the planted layout fault (one swap switch
+drawn 10 um wide instead of 12) is caught by LVS. Its row, offset after swapping on the
+extracted core alone, misses: 2.30 deg at tt, and at ss_cold the slope comes out negative, so
+the bench reports 999 (doc/failures.rst).
 
-The project's own rows (signoff/lo_align_checks.toml, same run) hold the trim bank at tt to an
-LSB of 1.60 deg of output phase at 49.5 GHz (1.2 to 1.8), a DNL of 0.079 LSB (under 0.15)
-and a half-LSB element of 0.44 LSB (0.35 to 0.65), and the comparator to 0.68 ns for 1 mV
-at ss_cold. The plan's block budgets for the detector, the preamplifier, the low-pass and the
-holds are rows there too, stretch while they miss. doc/corners.rst has the calibration blocks
-and the trim bank at crossings of the ranges that the locked corners leave out.
+The project's own rows (signoff/lo_align_checks.toml, same run) end SIGNOFF PASS. They hold the
+trim bank at tt to an LSB of 1.60 deg of output phase at 49.5 GHz (1.2 to 1.8), a DNL of 0.079
+LSB (under 0.15) and a half-LSB element of 0.44 LSB (0.35 to 0.65), and the comparator to 0.68 ns
+for 1 mV at ss_cold (1 ns). The
+plan's block budgets are rows there too. The preamplifier's gain (24.4, 24.6 and 21.8 at tt,
+ss_cold and ff_hot), its offset (5.3 mV, 3 sigma of 30 samples), the low-pass residue (at
+most 6.2e-4 against 1e-3) and rejection (at least 62.9 dB against 50) and the holds are binding
+and met. The detector's gain (20 mV per radian at ss_cold
+against 50), the LO amplitude at its gates and channels, the swap loss, the driver's AM-to-PM at
+ff_hot and the preamplifier's bandwidth and linear range are stretch rows that miss.
+doc/corners.rst has the calibration blocks, the trim bank and the lock bench at crossings of the
+ranges that the locked corners leave out.
+
+The planted circuit fault of signoff/lo_align.toml ties the gate of the core's reference switch
+to vdd_cal, so the core keeps drawing its reference current after calibration. The idle bench
+catches it (cal_current_after_done).
 
 ## Commands
 
@@ -91,24 +95,24 @@ project's own rows and the drawn core and the rest for the specification's:
     make test
 
 The bench times of each configuration are printed at the end, and .ci/run prints the whole
-time. The table below is from the earlier clean-clone run of 2026-12-20 (commit 0e6bba0,
-first cut's core), which took 72 minutes on 8 cores, with one or two other simulations beside
-it for part of the time, and 345 CPU minutes. The run of commit 36682d2 had not printed its
-times when this was written:
+time. The table below is from the clean-clone run of commit bdc0cca, which took 63 minutes on 8
+cores with nothing else running and 319 CPU minutes in its benches:
 
 | bench | runs | CPU minutes | longest run, minutes |
 |---|---|---|---|
-| align | 1 | 37.8 | 37.8 |
-| decide | 4 | 85.2 | 24.2 |
-| offset | 30 | 137.2 | 5.6 |
-| lock | 4 | 62.6 | 29.0 |
-| coarse | 1 | 5.4 | 5.4 |
-| idle | 1 | 1.4 | 1.4 |
-| trim (lo_align_checks) | 1 | 13.6 | 13.6 |
-| other block benches (lo_align_checks) | 9 | 2.2 | 1.4 |
+| align | 1 | 42.4 | 42.4 |
+| decide | 4 | 80.3 | 23.1 |
+| offset | 30 | 74.4 | 3.5 |
+| lock | 4 | 59.5 | 29.4 |
+| coarse | 1 | 5.0 | 5.0 |
+| idle | 1 | 1.6 | 1.6 |
+| offset on the extracted core (cal_core) | 2 | 21.4 | 13.0 |
+| trim (lo_align_checks) | 1 | 10.1 | 10.1 |
+| other block benches (lo_align_checks) | 43 | 23.9 | 3.2 |
 
-align is the longest run, and the 30 offset samples are the largest share. The lock bench at
-ss_hot, where no band code locks, searches every neighbouring code and takes 29 minutes.
+align is the longest run. decide took 23 minutes at ss_cold, 20 at tt and ff_hot and 16 at
+ss_hot, so the 20-minute budget a corner is missed at ss_cold. The lock bench at ss_hot, where
+no band code locks, searches every neighbouring code and takes 29 minutes.
 
 `signoff` is a tool that the project needs. It is installed on the development machines and
 is not part of this repository. Only a run whose last line reads SIGNOFF PASS is signed off.

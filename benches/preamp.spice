@@ -6,7 +6,10 @@ Preamplifier and holds: gain, bandwidth, level, linear range, offset, hold range
 * Each hold starts from whatever the operating point left on its capacitor, and the preamplifier takes a
 * few nanoseconds to recover from that kick. The step therefore comes 5.5 ns after hold A starts, and the
 * gain is read before hold B starts.
-* A third hold tracks a slow ramp through 100 Ohm for its tracking limits.
+* The inputs come through cal_lpf with its equalizers off, as the core drives them.
+* A third hold tracks a slow ramp through 100 Ohm for its tracking limits. The ramp starts at ground, the
+* lowest level the preamplifier can reach, and runs to twice vdd_cal. At tt and ff_hot the hold still
+* tracks at vdd_cal, so a ramp that stopped there would report its own top.
 .param incm=0.2
 vcal vdd_cal 0 {vdd}
 vtrack_a track_a 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 18n 0 18.05n {vdd})
@@ -15,14 +18,15 @@ iref tail_gate 0 20u
 xdiode tail_gate tail_gate vdd_cal vdd_cal sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vcm cm 0 {incm}
 vdiff diff 0 dc 0 pwl(0 0 6n 0 6.01n 2m)
-ein_p in_p cm diff 0 0.5
-ein_n in_n cm diff 0 -0.5
+ein_p source_p cm diff 0 0.5
+ein_n source_n cm diff 0 -0.5
+xlowpass source_p source_n in_p in_n 0 0 cal_lpf
 xdut in_p in_n out tail_gate vdd_cal 0 cal_preamp
 xhold_a out track_a track_a held_a vdd_cal 0 cal_hold
 xhold_b out track_b track_b held_b vdd_cal 0 cal_hold
 
 vtrack_c track_c 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
-vramp ramp 0 pwl(0 0 2.5n 0 82.5n 0.8)
+vramp ramp 0 pwl(0 0 2.5n 0 242.5n {2*vdd})
 rramp ramp ramp_in 100
 xhold_c ramp_in track_c track_c ramp_out vdd_cal 0 cal_hold
 
@@ -36,7 +40,7 @@ op
 let out_level = v(out)
 echo "out_v = $&out_level"
 
-tran 5p 82.5n 0 20p
+tran 5p 242.5n 0 20p
 
 * gain and bandwidth, the 10-90% rise of hold A's copy as a single pole
 let before = 0
@@ -62,7 +66,8 @@ let a_late = 1
 meas tran a_open find v(held_a) at=18.5n > /dev/null
 meas tran b_open find v(held_b) at=18.5n > /dev/null
 meas tran a_late find v(held_a) at=30.5n > /dev/null
-let hold_mismatch_mv = abs(a_open - b_open)*1000
+* signed, so that 3 sigma is judged about the mean on both sides
+let hold_mismatch_mv = (a_open - b_open)*1000
 let droop_mv = abs(a_late - a_open)*1000
 echo "hold_mismatch_mv = $&hold_mismatch_mv"
 echo "droop_mv = $&droop_mv"
@@ -119,7 +124,7 @@ echo "half_range_v = $&half_range"
 let balance = v(out) - v(xdut.drop_2n)
 let offset_v = 1
 meas dc offset_v when balance=0 cross=1 > /dev/null
-let offset_mv = abs(offset_v)*1000
+let offset_mv = offset_v*1000
 echo "offset_mv = $&offset_mv"
 .endc
 .end

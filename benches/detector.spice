@@ -73,16 +73,37 @@ foreach f 42.75e9 49.5e9
   meas tran gate_pp pp v(lo_p) from=9n to=10n > /dev/null
   meas tran channel_pp pp v(rf_p) from=9n to=10n > /dev/null
 
-  * driver delay from its input to its output, at nominal and 1 dB larger input
-  let t_in_1 = 0
-  let t_out_1 = 0
-  let t_in_2 = 0
-  let t_out_2 = 1
-  meas tran t_in_1 when quad=0 td=15.5n rise=1 > /dev/null
-  meas tran t_out_1 when drive=0 td=$&t_in_1 rise=1 > /dev/null
-  meas tran t_in_2 when quad=0 td=17n rise=1 > /dev/null
-  meas tran t_out_2 when drive=0 td=$&t_in_2 rise=1 > /dev/null
-  let ampm = abs((t_out_2 - t_in_2) - (t_out_1 - t_in_1))/period*360
+  * driver phase from its input to its output, at nominal and 1 dB larger input
+  * Each phase is that of the LO component over 20 whole cycles. meas keeps 7 digits of a time, 10 fs
+  * near 16 ns or 0.18 degree at 49.5 GHz, so two crossing times could not resolve the 0.2 degree row.
+  let omega = 2*pi*$f
+  let quad_cos = quad*cos(omega*time)
+  let quad_sin = quad*sin(omega*time)
+  let drive_cos = drive*cos(omega*time)
+  let drive_sin = drive*sin(omega*time)
+  let start_1 = 16n - 20*period
+  let start_2 = 17.5n - 20*period
+  * a failed integral leaves 90 degrees between the two windows
+  let quad_cos_1 = 1
+  let quad_sin_1 = 0
+  let drive_cos_1 = 1
+  let drive_sin_1 = 0
+  let quad_cos_2 = 1
+  let quad_sin_2 = 0
+  let drive_cos_2 = 0
+  let drive_sin_2 = -1
+  meas tran quad_cos_1 integ quad_cos from=$&start_1 to=16n > /dev/null
+  meas tran quad_sin_1 integ quad_sin from=$&start_1 to=16n > /dev/null
+  meas tran drive_cos_1 integ drive_cos from=$&start_1 to=16n > /dev/null
+  meas tran drive_sin_1 integ drive_sin from=$&start_1 to=16n > /dev/null
+  meas tran quad_cos_2 integ quad_cos from=$&start_2 to=17.5n > /dev/null
+  meas tran quad_sin_2 integ quad_sin from=$&start_2 to=17.5n > /dev/null
+  meas tran drive_cos_2 integ drive_cos from=$&start_2 to=17.5n > /dev/null
+  meas tran drive_sin_2 integ drive_sin from=$&start_2 to=17.5n > /dev/null
+  let gain_1 = (drive_cos_1 - j(drive_sin_1))/(quad_cos_1 - j(quad_sin_1))
+  let gain_2 = (drive_cos_2 - j(drive_sin_2))/(quad_cos_2 - j(quad_sin_2))
+  let ampm = abs(ph(gain_2/gain_1))*180/pi
+  let driver_lag = -ph(gain_1)*180/pi
 
   let k = abs(v_lead - v_lag)/(2*sin(pi/9))
   let rout = abs(v_inject - v_lag)/2e-6
@@ -95,12 +116,14 @@ foreach f 42.75e9 49.5e9
     echo "gate_v_42g75 = $&gate_v"
     echo "channel_v_42g75 = $&channel_v"
     echo "ampm_deg_db_42g75 = $&ampm"
+    echo "driver_lag_deg_42g75 = $&driver_lag"
     echo "rout_kohm_42g75 = $&rout_kohm"
   else
     echo "k_mv_49g5 = $&k_mv"
     echo "gate_v_49g5 = $&gate_v"
     echo "channel_v_49g5 = $&channel_v"
     echo "ampm_deg_db_49g5 = $&ampm"
+    echo "driver_lag_deg_49g5 = $&driver_lag"
     echo "rout_kohm_49g5 = $&rout_kohm"
   end
 

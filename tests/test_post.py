@@ -89,6 +89,17 @@ def test_trim_figures_of_a_known_bank(tmp_path, monkeypatch, capsys):
     assert float(figures["half_lsb"]) == pytest.approx(0.9 / lsb, abs=0.002)
 
 
+def test_trim_dnl_of_a_short_step(tmp_path, monkeypatch, capsys):
+    # the MSB step is 0.6 degrees short, so its DNL is negative and every other one small and positive
+    delay = 1.5 * np.arange(post.TRIM_CODES) - 0.6 * (np.arange(post.TRIM_CODES) >= 16)
+    time, reference, steered = trim_waveforms(np.concatenate([[-0.75], delay]), spur=0.1)
+    status, figures = run_trim(tmp_path, monkeypatch, capsys, time, reference, steered)
+    assert status == 0
+    lsb = (31 * 1.5 - 0.6) / 31
+    assert float(figures["lsb_deg"]) == pytest.approx(lsb, abs=0.002)
+    assert float(figures["dnl_lsb"]) == pytest.approx(1 - 0.9 / lsb, abs=0.003)
+
+
 def test_trim_figures_keep_the_sign_of_a_reversed_bank(tmp_path, monkeypatch, capsys):
     # the codes advance the steered path while the half-LSB element still delays the reference
     lags = np.concatenate([[-0.75], -1.5 * np.arange(post.TRIM_CODES)])

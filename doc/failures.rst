@@ -269,10 +269,13 @@ Comparator did not regenerate at ss_cold
 Preamplifier gain of 5 with two stages
    With the output near 0.3 V for the nMOS hold switches, two resistively loaded
    stages gave a gain of 4.5 to 6. A weak-inversion pair with large devices gave 15
-   to 18, but its input capacitance held the low-pass near 45 MHz. The
-   preamplifier now has three small pMOS stages with a gain of 30 to 36 and a
-   bandwidth of 117 to 136 MHz. This departs from the specification's two stages
-   and stays open.
+   to 18, but its input capacitance held the low-pass near 45 MHz. Three small
+   pMOS stages then gave a gain of 30 to 36 and a bandwidth of 117 to 136 MHz, but
+   departed from the specification's two stages. They were replaced by two pMOS
+   stages on rsil loads with replica-fed sinks and a neutralized first pair (see
+   First-stage level over corners and the low-pass residue notes below), which
+   gain 24.4, 24.6 and 21.8 at tt, ss_cold and ff_hot in the clean-clone CI run
+   of commit bdc0cca (schematic).
 
 Low-pass corner of 23 MHz
    The filter capacitors and a 60 um preamplifier pair sat on a detector output
@@ -357,6 +360,16 @@ Low-pass residue at ff_hot_wcs
    The best neutralization size is a narrow point, so it must be checked again on
    the extracted core. A switch across the first stage's outputs during the pulse
    would be a firmer fix.
+
+Preamplifier sizes tried
+   The neutralizing capacitors were swept at ff_hot_wcs with the earlier second
+   stage (0.6 mA into 5.3 kohm). 4 by 4 um kept 1.5e-3 of the previous window,
+   3.7 by 3.7 um kept 8.0e-4 and 3.4 by 3.4 um 1.3e-3, so 3.7 um was kept. The
+   runs are not recorded beyond these figures, which stood in the preamplifier's
+   comments from commit 7d17df4 (schematic). The second stage's output level was
+   also tried both ways. A higher level centred the output in its linear range
+   but raised the comparator's threshold in the core, and a lower one compressed
+   the samples whose offset pulls the output down.
 
 Low-pass rejection of twice the LO
    A single 2.3 kohm section rejected twice the LO by 41.6 to 42.4 dB against 50,

@@ -70,7 +70,8 @@ other two. The whole-circuit benches have not been run at these corners yet.
      - 7.1e-4
      - 7.4e-4
      - 1.8e-3
-     - worst at ff_hot_wcs; lowpass_settling (1e-4, stretch) is missed already
+     - worst at ff_hot_wcs, the only one above the 1e-3 of lowpass_residue (a
+       later row, read at a hold) in lo_align_checks
    * - lpf
      - rejection of 2 f_LO (dB)
      - 56.6

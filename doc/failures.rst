@@ -403,6 +403,18 @@ Tuned gate driver moved the LO paths between swap states (open)
    at ss_cold and 4 of 30 samples missed 1 degree (worst 3.78). Both revisions are
    kept off the core.
 
+Preamplifier offset judged about the mean (open)
+   The preamp bench printed the input offset as a magnitude, which signoff judged
+   at the mean plus 3 sigma, about 2.6 sigma of a zero-mean offset. It read 5.3 mV
+   against 6.0 in the clean-clone CI run of commit bdc0cca. The bench now prints
+   the signed offset and the row has a min of -6.0 as well, so 3 sigma is taken
+   about the mean on both sides. In `signoff sim signoff/lo_align_checks.toml
+   preamp --corner tt` (30 samples, commit 4a2c8eb, schematic) the samples run
+   from -2.49 to 3.75 mV with a sigma of 1.94 mV, and the row reads 6.03 mV
+   against 6.0, so it misses. The hold mismatch of the same run reads -1.99 to
+   1.36 mV against 2.0 and holds. The first pair (1 mV at 1 sigma) and the first
+   sinks (0.7 mV) set most of the offset.
+
 Calibration core layout
 -----------------------
 
@@ -486,6 +498,27 @@ Hold capacitors in common centroid
 
 Benches
 -------
+
+Driver AM-to-PM read exactly 0
+   The detector bench took the driver's delay at nominal and at 1 dB more input
+   from pairs of crossing times. meas keeps seven digits of a result, so near 16
+   ns each time was rounded to 10 fs, 0.18 degree at 49.5 GHz, and at tt and
+   ff_hot both delays came out equal. The bench now takes the phase of the LO
+   component at the driver's input and output over 20 whole cycles. In
+   `signoff sim signoff/lo_align_checks.toml detector --corner C` (commit
+   56909f6, schematic) the driver's AM-to-PM reads 0.017 and 0.058 degree per dB
+   at tt (42.75 and 49.5 GHz), 0.052 and 0.032 at ss_cold and 0.133 and 0.154 at
+   ff_hot, and the driver lags by 59 to 71 degrees. The crossed-corner figures in
+   doc/corners.rst came from the old measure.
+
+Hold tracking limit read the ramp's top
+   The preamp bench's ramp stopped at 0.8 V, and track_high_v read 0.7998 V at
+   every corner, so the stimulus set the figure. The ramp now runs to twice
+   vdd_cal, and `signoff sim signoff/lo_align_checks.toml preamp --corner C
+   --samples 0` (commit 4a2c8eb, schematic) reads 1.01 V at ss_cold, 1.55 V at tt
+   and 2.33 V at ff_hot, so at tt and ff_hot a hold tracks past vdd_cal. The low
+   end starts at ground, which the preamplifier's output cannot pass, so
+   track_low_v (4 to 6 mV) is the ramp's level where the measurement starts.
 
 decide over its time budget at ss_cold (open)
    In the clean-clone CI run of commit bdc0cca, with eight runs on eight cores,

@@ -269,10 +269,13 @@ Comparator did not regenerate at ss_cold
 Preamplifier gain of 5 with two stages
    With the output near 0.3 V for the nMOS hold switches, two resistively loaded
    stages gave a gain of 4.5 to 6. A weak-inversion pair with large devices gave 15
-   to 18, but its input capacitance held the low-pass near 45 MHz. The
-   preamplifier now has three small pMOS stages with a gain of 30 to 36 and a
-   bandwidth of 117 to 136 MHz. This departs from the specification's two stages
-   and stays open.
+   to 18, but its input capacitance held the low-pass near 45 MHz. Three small
+   pMOS stages then gave a gain of 30 to 36 and a bandwidth of 117 to 136 MHz, but
+   departed from the specification's two stages. They were replaced by two pMOS
+   stages on rsil loads with replica-fed sinks and a neutralized first pair (see
+   First-stage level over corners and the low-pass residue notes below), which
+   gain 24.4, 24.6 and 21.8 at tt, ss_cold and ff_hot in the clean-clone CI run
+   of commit bdc0cca (schematic).
 
 Low-pass corner of 23 MHz
    The filter capacitors and a 60 um preamplifier pair sat on a detector output
@@ -358,6 +361,16 @@ Low-pass residue at ff_hot_wcs
    the extracted core. A switch across the first stage's outputs during the pulse
    would be a firmer fix.
 
+Preamplifier sizes tried
+   The neutralizing capacitors were swept at ff_hot_wcs with the earlier second
+   stage (0.6 mA into 5.3 kohm). 4 by 4 um kept 1.5e-3 of the previous window,
+   3.7 by 3.7 um kept 8.0e-4 and 3.4 by 3.4 um 1.3e-3, so 3.7 um was kept. The
+   runs are not recorded beyond these figures, which stood in the preamplifier's
+   comments from commit 7d17df4 (schematic). The second stage's output level was
+   also tried both ways. A higher level centred the output in its linear range
+   but raised the comparator's threshold in the core, and a lower one compressed
+   the samples whose offset pulls the output down.
+
 Low-pass rejection of twice the LO
    A single 2.3 kohm section rejected twice the LO by 41.6 to 42.4 dB against 50,
    and 7 kohm gave 52 dB but a residue of 3.3 to 3.8%. The second resistor is now
@@ -389,6 +402,18 @@ Tuned gate driver moved the LO paths between swap states (open)
    between states) and K of 60 to 70, but its quadrature error reached 11.6 degrees
    at ss_cold and 4 of 30 samples missed 1 degree (worst 3.78). Both revisions are
    kept off the core.
+
+Preamplifier offset judged about the mean (open)
+   The preamp bench printed the input offset as a magnitude, which signoff judged
+   at the mean plus 3 sigma, about 2.6 sigma of a zero-mean offset. It read 5.3 mV
+   against 6.0 in the clean-clone CI run of commit bdc0cca. The bench now prints
+   the signed offset and the row has a min of -6.0 as well, so 3 sigma is taken
+   about the mean on both sides. In `signoff sim signoff/lo_align_checks.toml
+   preamp --corner tt` (30 samples, commit 4a2c8eb, schematic) the samples run
+   from -2.49 to 3.75 mV with a sigma of 1.94 mV, and the row reads 6.03 mV
+   against 6.0, so it misses. The hold mismatch of the same run reads -1.99 to
+   1.36 mV against 2.0 and holds. The first pair (1 mV at 1 sigma) and the first
+   sinks (0.7 mV) set most of the offset.
 
 Calibration core layout
 -----------------------
@@ -473,6 +498,27 @@ Hold capacitors in common centroid
 
 Benches
 -------
+
+Driver AM-to-PM read exactly 0
+   The detector bench took the driver's delay at nominal and at 1 dB more input
+   from pairs of crossing times. meas keeps seven digits of a result, so near 16
+   ns each time was rounded to 10 fs, 0.18 degree at 49.5 GHz, and at tt and
+   ff_hot both delays came out equal. The bench now takes the phase of the LO
+   component at the driver's input and output over 20 whole cycles. In
+   `signoff sim signoff/lo_align_checks.toml detector --corner C` (commit
+   56909f6, schematic) the driver's AM-to-PM reads 0.017 and 0.058 degree per dB
+   at tt (42.75 and 49.5 GHz), 0.052 and 0.032 at ss_cold and 0.133 and 0.154 at
+   ff_hot, and the driver lags by 59 to 71 degrees. The crossed-corner figures in
+   doc/corners.rst came from the old measure.
+
+Hold tracking limit read the ramp's top
+   The preamp bench's ramp stopped at 0.8 V, and track_high_v read 0.7998 V at
+   every corner, so the stimulus set the figure. The ramp now runs to twice
+   vdd_cal, and `signoff sim signoff/lo_align_checks.toml preamp --corner C
+   --samples 0` (commit 4a2c8eb, schematic) reads 1.01 V at ss_cold, 1.55 V at tt
+   and 2.33 V at ff_hot, so at tt and ff_hot a hold tracks past vdd_cal. The low
+   end starts at ground, which the preamplifier's output cannot pass, so
+   track_low_v (4 to 6 mV) is the ramp's level where the measurement starts.
 
 decide over its time budget at ss_cold (open)
    In the clean-clone CI run of commit bdc0cca, with eight runs on eight cores,

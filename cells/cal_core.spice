@@ -38,14 +38,16 @@ xmux_low_p equalize swap swap_late vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3
 
 * hold drive
 * track_n also drives the dummy, which takes back the switch charge as the bootstrapped gate falls.
+* 2u pMOS raise track_n, with its drawn wiring, within about 40 ps, since hold A must close before the
+* swap edge of the same clock edge reaches the preamplifier.
 xnand_track_a_na track_a_n hold_a nand_track_a_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnand_track_a_nb nand_track_a_mid en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnand_track_a_pa track_a_n hold_a vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnand_track_a_pb track_a_n en vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnand_track_a_pa track_a_n hold_a vdd_cal vdd_cal sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnand_track_a_pb track_a_n en vdd_cal vdd_cal sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnand_track_b_na track_b_n hold_b nand_track_b_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnand_track_b_nb nand_track_b_mid en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnand_track_b_pa track_b_n hold_b vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnand_track_b_pb track_b_n en vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnand_track_b_pa track_b_n hold_b vdd_cal vdd_cal sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnand_track_b_pb track_b_n en vdd_cal vdd_cal sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * comparator strobe
 * The controller opens hold B on the edge that raises strobe. Four inverters hold the evaluation back

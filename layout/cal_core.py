@@ -40,12 +40,8 @@ DEVICES = {
     'xmux_low_p':                 ('pmos', ('1u', '0.13u', 1), 'equalize swap swap_late'),
     'xnand_track_a_na':           ('nmos', ('1u', '0.13u', 1), 'track_a_n hold_a nand_track_a_mid'),
     'xnand_track_a_nb':           ('nmos', ('1u', '0.13u', 1), 'nand_track_a_mid en vss'),
-    'xnand_track_a_pa':           ('pmos', ('1u', '0.13u', 1), 'track_a_n hold_a vdd_cal'),
-    'xnand_track_a_pb':           ('pmos', ('1u', '0.13u', 1), 'track_a_n en vdd_cal'),
-    'xnand_track_b_na':           ('nmos', ('1u', '0.13u', 1), 'track_b_n hold_b nand_track_b_mid'),
-    'xnand_track_b_nb':           ('nmos', ('1u', '0.13u', 1), 'nand_track_b_mid en vss'),
-    'xnand_track_b_pa':           ('pmos', ('1u', '0.13u', 1), 'track_b_n hold_b vdd_cal'),
-    'xnand_track_b_pb':           ('pmos', ('1u', '0.13u', 1), 'track_b_n en vdd_cal'),
+    'xnand_track_a_pa':           ('pmos', ('2u', '0.13u', 1), 'track_a_n hold_a vdd_cal'),
+    'xnand_track_a_pb':           ('pmos', ('2u', '0.13u', 1), 'track_a_n en vdd_cal'),
     'xdelay_1n':                  ('nmos', ('0.5u', '0.13u', 1), 'strobe_1 strobe vss'),
     'xdelay_1p':                  ('pmos', ('1u', '0.13u', 1), 'strobe_1 strobe vdd_cal'),
     'xdelay_2n':                  ('nmos', ('0.5u', '0.13u', 1), 'strobe_2 strobe_1 vss'),
@@ -144,28 +140,17 @@ DEVICES = {
     'xpreamp.xload_2n':           ('rsil', ('0.5u', '253u'), 'xpreamp.drop_2n vss'),
     'xpreamp.xneutral_p':         ('cmim', ('3.7u', '3.7u'), 'filtered_n xpreamp.drop_1n'),
     'xpreamp.xneutral_n':         ('cmim', ('3.7u', '3.7u'), 'filtered_p xpreamp.drop_1p'),
-    'xhold_a.xboost':             ('cmim', ('4.1u', '4.1u'), 'xhold_a.top xhold_a.bottom'),
+    'xhold_a.xboost':             ('cmim', ('6.5u', '6.5u'), 'xhold_a.top xhold_a.bottom'),
     'xhold_a.xcharge':            ('pmos', ('1u', '0.13u', 1), 'xhold_a.top xhold_a.gate vdd_cal xhold_a.top'),
-    'xhold_a.xground':            ('nmos', ('1u', '0.13u', 1), 'xhold_a.bottom track_a_n vss'),
+    'xhold_a.xground':            ('nmos', ('0.5u', '1u', 1), 'xhold_a.bottom track_a_n vss'),
     'xhold_a.xconnect':           ('pmos', ('2u', '0.13u', 1), 'xhold_a.gate track_a_n xhold_a.top xhold_a.top'),
     'xhold_a.xfollow':            ('nmos', ('1u', '0.13u', 1), 'xhold_a.bottom xhold_a.gate amplified'),
-    'xhold_a.xrelease_cascode':   ('nmos', ('1u', '0.13u', 1), 'xhold_a.gate vdd_cal xhold_a.release'),
-    'xhold_a.xrelease':           ('nmos', ('1u', '0.13u', 1), 'xhold_a.release track_a_n vss'),
+    'xhold_a.xrelease_cascode':   ('nmos', ('2u', '0.13u', 1), 'xhold_a.gate vdd_cal xhold_a.release'),
+    'xhold_a.xrelease':           ('nmos', ('2u', '0.13u', 1), 'xhold_a.release track_a_n vss'),
     'xhold_a.xswitch':            ('nmos', ('2u', '0.13u', 1), 'amplified xhold_a.gate held_a'),
     'xhold_a.xdummy':             ('nmos', ('1u', '0.13u', 1), 'held_a track_a_n held_a'),
     'xhold_a.xcap_1':             ('cmim', ('8.12u', '8.12u'), 'held_a vss'),
     'xhold_a.xcap_2':             ('cmim', ('8.12u', '8.12u'), 'held_a vss'),
-    'xhold_b.xboost':             ('cmim', ('4.1u', '4.1u'), 'xhold_b.top xhold_b.bottom'),
-    'xhold_b.xcharge':            ('pmos', ('1u', '0.13u', 1), 'xhold_b.top xhold_b.gate vdd_cal xhold_b.top'),
-    'xhold_b.xground':            ('nmos', ('1u', '0.13u', 1), 'xhold_b.bottom track_b_n vss'),
-    'xhold_b.xconnect':           ('pmos', ('2u', '0.13u', 1), 'xhold_b.gate track_b_n xhold_b.top xhold_b.top'),
-    'xhold_b.xfollow':            ('nmos', ('1u', '0.13u', 1), 'xhold_b.bottom xhold_b.gate amplified'),
-    'xhold_b.xrelease_cascode':   ('nmos', ('1u', '0.13u', 1), 'xhold_b.gate vdd_cal xhold_b.release'),
-    'xhold_b.xrelease':           ('nmos', ('1u', '0.13u', 1), 'xhold_b.release track_b_n vss'),
-    'xhold_b.xswitch':            ('nmos', ('2u', '0.13u', 1), 'amplified xhold_b.gate held_b'),
-    'xhold_b.xdummy':             ('nmos', ('1u', '0.13u', 1), 'held_b track_b_n held_b'),
-    'xhold_b.xcap_1':             ('cmim', ('8.12u', '8.12u'), 'held_b vss'),
-    'xhold_b.xcap_2':             ('cmim', ('8.12u', '8.12u'), 'held_b vss'),
     'xcomparator.xtail':          ('pmos', ('8u', '0.13u', 2), 'xcomparator.tail eval_b vdd_cal'),
     'xcomparator.xin_p':          ('pmos', ('8u', '0.5u', 2), 'xcomparator.out_p held_a xcomparator.tail'),
     'xcomparator.xin_n':          ('pmos', ('8u', '0.5u', 2), 'xcomparator.out_n held_b xcomparator.tail'),
@@ -189,14 +174,14 @@ DEVICES = {
 HALVES = {
     'xdetector.xquad_1', 'xdetector.xquad_2', 'xdetector.xquad_3', 'xdetector.xquad_4',
     'xpreamp.xin_1p', 'xpreamp.xin_1n', 'xcomparator.xin_p', 'xcomparator.xin_n',
-    'xhold_a.xswitch', 'xhold_b.xswitch', 'xhold_a.xdummy', 'xhold_b.xdummy', 'xcomparator.xtail',
+    'xcomparator.xtail',
 }
 
 # Long resistors folded into this many series segments (odd, so both ends stay at opposite sides)
 SEGMENTS = {
     'xswap_delay_r': 3, 'xdrive.xtrickle': 5, 'xquad.xpark_qp': 3, 'xquad.xpark_qn': 3,
-    'xquad.xpark_dp': 3, 'xquad.xpark_dn': 3, 'xpreamp.xload_1p': 21, 'xpreamp.xload_1n': 21,
-    'xpreamp.xload_2p': 11, 'xpreamp.xload_2n': 11,
+    'xquad.xpark_dp': 3, 'xquad.xpark_dn': 3, 'xpreamp.xload_1p': 5, 'xpreamp.xload_1n': 5,
+    'xpreamp.xload_2p': 3, 'xpreamp.xload_2n': 3,
 }
 
 PORTS = 'ref_p ref_n str_p str_n swap hold_a hold_b strobe cal_en dec ical vdd_cal vss'.split()
@@ -221,15 +206,8 @@ ROWS = [
     'ptap xpreamp.xsink_2p xpreamp.xsink_diode_2 xpreamp.xsink_2n ptap',
     'xpreamp.xload_1p xpreamp.xload_2p xpreamp.xload_2n xpreamp.xload_1n',
 
-    # Holds, A on the left and B mirrored on the right. The boost capacitors sit right above the switch row,
-    # since a bottom plate that needed a spine picked up up to 6 fF more on one side than on the other.
-    'ptap xhold_a.xground xhold_a.xfollow xhold_a.xrelease_cascode xhold_a.xrelease '
-    'xhold_a.xswitch#1 xhold_b.xswitch#1 xhold_a.xdummy#1 xhold_b.xdummy#1 '
-    'xhold_b.xdummy#2 xhold_a.xdummy#2 xhold_b.xswitch#2 xhold_a.xswitch#2 '
-    'xhold_b.xrelease xhold_b.xrelease_cascode xhold_b.xfollow xhold_b.xground ptap',
-    'ntap:xhold_a.top xhold_a.xcharge xhold_a.xconnect xhold_a.xboost '
-    'xhold_b.xboost xhold_b.xconnect xhold_b.xcharge ntap:xhold_b.top',
-    'xhold_a.xcap_1 xhold_b.xcap_1 xhold_b.xcap_2 xhold_a.xcap_2',
+    # holds, B the mirror image of A
+    '@34,24 hold:a hold:b',
 
     # comparator, the tail halves between the input halves so that eval_b lies alike beside both inputs
     'ntap:vdd_cal xcomparator.xin_p#1 xcomparator.xtail#1 xcomparator.xin_n#1 xcomparator.xin_n#2 '
@@ -245,18 +223,31 @@ ROWS = [
     'xnor_crossed_nb xinv_late_b_n xinv_late_n xmux_high_n xmux_low_n ptap',
     'ntap:vdd_cal xinv_en_b_p xinv_en_p xinv_swap_b_p xnor_straight_pa xnor_straight_pb xnor_crossed_pa '
     'xnor_crossed_pb xinv_late_b_p xinv_late_p xmux_high_p xmux_low_p ntap:vdd_cal',
-    'ntap:vdd_cal xnand_track_a_pa xnand_track_a_pb xnand_track_b_pa xnand_track_b_pb xdelay_1p xdelay_2p '
+    'ntap:vdd_cal xdelay_1p xdelay_2p '
     'xdelay_3p xdelay_4p xnand_eval_pa xnand_eval_pb xdiode xpark xbias_source xgate_source ntap:vdd_cal',
-    'ptap xnand_track_a_na xnand_track_a_nb xnand_track_b_na xnand_track_b_nb xdelay_1n xdelay_2n '
+    'ptap xdelay_1n xdelay_2n '
     'xdelay_3n xdelay_4n xnand_eval_na xnand_eval_nb xconnect ptap',
 ]
+
+# Hold A with its track drive, bottom-up. The boost capacitor sits beside the pMOS that share its well.
+HOLD = [
+    'ptap xhold_a.xground xhold_a.xfollow xhold_a.xrelease_cascode xhold_a.xrelease xhold_a.xswitch '
+    'xhold_a.xdummy xnand_track_a_na xnand_track_a_nb ptap',
+    'ntap:xhold_a.top xhold_a.xcharge xhold_a.xconnect xhold_a.xboost ntap:vdd_cal xnand_track_a_pa '
+    'xnand_track_a_pb ntap:vdd_cal',
+    'xhold_a.xcap_1 xhold_a.xcap_2',
+]
+HOLD_OUTSIDE = {'amplified': -1, 'held_a': +1, 'hold_a': +1, 'en': +1, 'vdd_cal': +1, 'vss': +1}
 
 # Logic nets run their spines left of the rows, away from the detector output, preamplifier and holds
 LOGIC = 'equalize straight crossed swap swap_b swap_rc swap_late swap_late_b hold_a hold_b strobe en en_b'.split()
 
+# Hold B's control runs up the right edge, as hold A's runs up the left, so that neither crosses the
+# other's held line.
+RIGHT = ['hold_b']
+
 # Pairs whose tracks span the same length in every channel that they share
-MATCHED = ['xcomparator.out_p xcomparator.out_n', 'xcomparator.q_int xcomparator.qb_int', 'held_a held_b',
-           'track_a_n track_b_n']
+MATCHED = ['xcomparator.out_p xcomparator.out_n', 'xcomparator.q_int xcomparator.qb_int', 'held_a held_b']
 
 # Quiet nets keep a free track and four spine pitches to every neighbour. Without them the
 # boosted node of hold B coupled 3 fF into held_a.
@@ -264,6 +255,7 @@ QUIET = [
     'if_p', 'if_n', 'xlowpass.mid_p', 'xlowpass.mid_n', 'filtered_p', 'filtered_n',
     'xpreamp.drop_1p', 'xpreamp.drop_1n', 'xpreamp.drop_2n', 'amplified', 'held_a', 'held_b', 'eval_b',
     'xcomparator.out_p', 'xcomparator.out_n', 'xcomparator.q_int', 'xcomparator.qb_int',
+    'bias', 'tail_gate', 'xhold_a.gate', 'xhold_a.top', 'track_a_n', 'hold_a', 'hold_b',
 ]
 
 LAYER = {
@@ -300,6 +292,7 @@ class Drawing:
         self.top = self.layout.create_cell('cal_core')
         self.index = {name: self.layout.layer(*gds) for name, gds in LAYER.items()}
         self.target = self.top
+        self.parts = {}
 
     def box(self, layer, x1, y1, x2, y2):
         self.target.shapes(self.index[layer]).insert(
@@ -345,6 +338,7 @@ class Part:
         self.pins = pins
         self.bulk = None
         self.labels = []
+        self.metal4 = []
         boxes = [cell.dbbox()] + [db.DBox(*coords) for _, coords in extra]
         self.bbox = boxes[0]
         for b in boxes[1:]:
@@ -422,7 +416,11 @@ def mim(drawing, w, l, nets):
              ('Metal4', (x - 0.145, -1.345, x + 0.145, -1.055))]
     top, bottom = nets
     pins = [(top, 'Metal4', (x, l + 2.4), +1), (bottom, 'Metal4', (x, -1.2), -1)]
-    return Part(cell, extra, pins)
+    part = Part(cell, extra, pins)
+    # Spines keep out from under a bottom plate that moves, since Metal4 couples to it.
+    if bottom != 'vss':
+        part.metal4 = [(bottom, grid(PITCH * k), 0.0, l) for k in range(int(w / PITCH) + 1)]
+    return part
 
 
 def hbt(drawing, nx, nets):
@@ -559,8 +557,11 @@ def lo_group(drawing):
         wire('Metal3', left, drain_y, right, drain_y)
     bias_y = pin('xswap.xbias_rp', 'bias')[1]
     wire('Metal2', -1.0, bias_y, tap_x[-1], bias_y)
-    wire('Metal2', -1.6, straight_y, switch_x[-1], straight_y)
-    wire('Metal3', -2.2, crossed_y, switch_x[6], crossed_y)
+    shield_y = grid(bias_y + 1.3)
+    wire('Metal2', -1.6, shield_y, switch_x[-1], shield_y)
+    stack(-1.6, shield_y, 2, 4)
+    wire('Metal2', -2.2, straight_y, switch_x[-1], straight_y)
+    wire('Metal3', -2.8, crossed_y, switch_x[6], crossed_y)
     for x in (switch_x[-1] + 1.8, -0.8):
         put('ptap', None, x, switch_y + 0.5)
 
@@ -602,7 +603,7 @@ def lo_group(drawing):
     vdd_y = base_y + 4.56
     put('xdrive.xpair_p', None, grid(13.08), pair_y)
     put('xdrive.xpair_n', None, mirror(13.08), pair_y, FLIP_X)
-    for side, edge in (('p', -2.8), ('n', mirror(-2.8))):
+    for side, edge in (('p', -3.4), ('n', mirror(-2.8))):
         other = 'n' if side == 'p' else 'p'
         pair = 'xdrive.xpair_' + side
         base = 'xdrive.base_' + side
@@ -641,7 +642,7 @@ def lo_group(drawing):
     lo_y = pin('xquad.xcq_n', 'lo_n')[1]
     lo_p_y = lo_y + 1.2
     gate_bias_y = None
-    for side, x, edge in (('n', grid(8.54), -3.4), ('p', mirror(8.54), mirror(-3.4))):
+    for side, x, edge in (('n', grid(8.54), -4.0), ('p', mirror(8.54), mirror(-3.4))):
         name = 'xquad.xrq_' + side
         put(name, 'lo_' + side, x, lo_y, FLIP_Y)
         stack(x, lo_y, 1, 3 if side == 'n' else 2)
@@ -716,16 +717,17 @@ def lo_group(drawing):
     wire('Metal4', center, pair_y, center, top)
     group.exit('xdrive.emitter', 'Metal4', center, top)
 
-    # slow nets up the edges
-    for net, x, low in (('bias', -1.0, bias_y), ('straight', -1.6, straight_y), ('crossed', -2.2, crossed_y), ('vdd_cal', -2.8, vdd_y),
-                        ('gate_bias', -3.4, gate_bias_y), ('vdd_cal', mirror(-2.8), vdd_y),
+    # Slow nets up the edges. A vss line runs between bias and the swap lines.
+    for net, x, low in (('bias', -1.0, bias_y), ('vss', -1.6, bias_y), ('straight', -2.2, straight_y),
+                        ('crossed', -2.8, crossed_y), ('vdd_cal', -3.4, vdd_y), ('gate_bias', -4.0, gate_bias_y),
+                        ('vdd_cal', mirror(-2.8), vdd_y),
                         ('gate_bias', mirror(-3.4), gate_bias_y)):
         wire('Metal4', x, low, x, top)
         group.exit(net, 'Metal4', x, top)
     stack(-1.0, bias_y, 2, 4)
     stack(-1.0, park_bias_y, 3, 4)
-    stack(-1.6, straight_y, 2, 4)
-    stack(-2.2, crossed_y, 3, 4)
+    stack(-2.2, straight_y, 2, 4)
+    stack(-2.8, crossed_y, 3, 4)
 
     part = Part(group.cell, [], group.exits)
     part.labels = group.labels
@@ -739,6 +741,8 @@ def make_part(drawing, item):
         return ptap(drawing)
     if item.startswith('ntap:'):
         return ntap(drawing, item[5:])
+    if item.startswith('hold:'):
+        return hold(drawing, item[5:])
     path, _, half = item.partition('#')
     kind, size, nets = DEVICES[path]
     nets = nets.split()
@@ -772,11 +776,13 @@ def clearance(net, other):
     return 4 * PITCH if net in QUIET or other in QUIET else PITCH
 
 
-def draw():
-    drawing = Drawing()
+def draw_rows(drawing, specs, cell, outside):
+    """Places rows bottom-up in cell and wires them. Each net in outside gets a spine to the cell's top
+    (+1) or bottom (-1) edge, returned as a pin there, and the spines and Metal4 stubs are returned too."""
+    drawing.target = cell
     rows = []
     columns = []
-    for row in ROWS:
+    for row in specs:
         items = row.split()
         columns.append(tuple(float(v) for v in items.pop(0)[1:].split(',')) if items[0].startswith('@') else None)
         rows.append([make_part(drawing, item) for item in items])
@@ -822,17 +828,21 @@ def draw():
         for net, k in above.items():
             track_y[(2 * r + 1, net)] = y + PITCH * k
         y += PITCH * count + 0.2
+    top = grid(y + 0.4)
 
     # Devices and their own shapes
     stubs = []
+    metal4 = []
     for r, row in enumerate(placed):
         wells = {}
         for part, dx, dy in row:
-            drawing.top.insert(db.DCellInstArray(part.cell.cell_index(), db.DTrans(dx, dy)))
+            cell.insert(db.DCellInstArray(part.cell.cell_index(), db.DTrans(dx, dy)))
             for layer, (x1, y1, x2, y2) in part.extra:
                 drawing.box(layer, x1 + dx, y1 + dy, x2 + dx, y2 + dy)
             for net, x, y in part.labels:
                 drawing.label(net, x + dx, y + dy)
+            for net, x, y1, y2 in part.metal4:
+                metal4.append((net, x + dx, y1 + dy, y2 + dy))
             if part.bulk:
                 b = part.bbox.moved(dx, dy)
                 wells[part.bulk] = wells[part.bulk] + b if part.bulk in wells else b
@@ -843,7 +853,6 @@ def draw():
             drawing.box('NWell', b.left - 0.31, b.bottom, b.right + 0.31, b.top)
 
     # Stubs from each pin straight to its track
-    metal4 = []
     stub_x = {}
     for net, layer, x, y0, channel in stubs:
         ty = track_y[(channel, net)]
@@ -861,19 +870,35 @@ def draw():
     appears = {}
     for (channel, net) in track_y:
         appears.setdefault(net, []).append(channel)
-    spined = [n for n in appears if len(appears[n]) > 1 or n in PORTS or n in PROBED]
-    spined.sort()
+    spined = sorted(n for n in appears if len(appears[n]) > 1 or n in outside)
     spine_x = {}
     spine_y = {}
     left = 0
+    # Quiet nets that find no room among the rows run at the left, with the vss spine between them and
+    # the logic spines further out.
+    spined.sort(key=lambda n: (n in LOGIC, n == 'vss'))
+    edge = max(dx + part.bbox.right for row in placed for part, dx, _ in row)
+    right = 0
     for net in spined:
         ys = [track_y[(c, net)] for c in appears[net]]
-        low, high = min(ys), max(ys) + (0.6 if net in PORTS or net in PROBED else 0)
+        low, high = min(ys), max(ys)
+        if outside.get(net) == 0:
+            high += 0.6
+        elif outside.get(net) == 1:
+            high = top
+        elif outside.get(net) == -1:
+            low = 0.0
         spine_y[net] = (low, high)
         xs = sorted({x for c in appears[net] for x in stub_x[(c, net)]})
         middle = (xs[0] + xs[-1]) / 2
         candidates = [(abs(k), abs(x - middle), grid(x + PITCH * k)) for x in xs for k in range(-4, 5)]
-        for _, _, x in [] if net in LOGIC else sorted(candidates):
+        shield = net == 'vss' and left > 0
+        if net in RIGHT:
+            right += 1
+            spine_x[net] = edge + PITCH * right
+            metal4.append((net, spine_x[net], low, high))
+            continue
+        for _, _, x in [] if net in LOGIC or shield else sorted(candidates):
             if all(other == net or abs(x - ox) >= clearance(net, other) or oy2 + 0.6 <= low or oy1 - 0.6 >= high
                    for other, ox, oy1, oy2 in metal4):
                 break
@@ -898,8 +923,40 @@ def draw():
     for net, x in spine_x.items():
         low, high = spine_y[net]
         drawing.wire('Metal4', x, low, x, high)
-        if net in PORTS or net in PROBED:
-            drawing.label(net, x, high)
+    drawing.target = drawing.top
+    pins = [(net, 'Metal4', (spine_x[net], spine_y[net][0 if side < 0 else 1]), side or 1)
+            for net, side in outside.items() if net in spine_x]
+    return pins, metal4
+
+
+def hold(drawing, side):
+    """Hold A drawn once. Hold B is its mirror image, with its outside nets renamed."""
+    if 'hold' not in drawing.parts:
+        cell = drawing.layout.create_cell('hold')
+        pins, metal4 = draw_rows(drawing, HOLD, cell, HOLD_OUTSIDE)
+        drawing.parts['hold'] = (cell, pins, metal4)
+    cell, pins, metal4 = drawing.parts['hold']
+    if side == 'a':
+        part = Part(cell, [], pins)
+    else:
+        image = drawing.layout.create_cell('hold_b')
+        image.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.M90)))
+        rename = {'held_a': 'held_b', 'hold_a': 'hold_b'}
+        part = Part(image, [], [(rename.get(net, net), layer, (-x, y), way) for net, layer, (x, y), way in pins])
+        metal4 = [(net, -x, y1, y2) for net, x, y1, y2 in metal4]
+    # Spines of the core keep four pitches clear of the whole hold, not only of its Metal4.
+    box = part.bbox
+    part.metal4 = [('hold', grid(box.left + PITCH * k), box.bottom, box.top)
+                   for k in range(-4, int(box.width() / PITCH) + 5)]
+    return part
+
+
+def draw():
+    drawing = Drawing()
+    outside = {net: 0 for net in PORTS + PROBED}
+    pins, _ = draw_rows(drawing, ROWS, drawing.top, outside)
+    for net, _, (x, y), _ in pins:
+        drawing.label(net, x, y)
     return drawing
 
 

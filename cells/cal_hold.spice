@@ -5,7 +5,7 @@
 * While holding, the boost capacitor charges to vdd_cal and the switch gate sits at ground. While tracking,
 * the capacitor stands between the input and the switch gate, so the switch sees about 0.7 x vdd_cal of
 * gate drive at any input level.
-* 64 fF: over six times the 9.7 fF that the drawn gate node carries, so the gate stays 0.89 V above the
+* 64 fF: over five times the 11.9 fF that the drawn gate node carries, so the gate stays 0.86 V above the
 * input at ss_cold. Its bottom plate charges from the preamplifier as tracking starts, which settles well
 * inside the window.
 xboost top bottom cap_cmim w=6.5u l=6.5u

@@ -466,10 +466,108 @@ Extracted core misses the offset row (open)
    difference needs the wiring of the two swap states compared net by net. The
    row stands in signoff/pending.
 
+   The extracted netlist then showed weak boosts, unequal couplings into the quiet
+   lines and a late close of hold A, each fixed as the notes above describe. With
+   those fixes (commit 4dad972) `signoff run signoff/cal_core.toml` still reads 2.32
+   degree at tt and 999 at ss_cold (slope -1.95 mV per degree), since the bench
+   still takes the slope from hold A's move out of a bit 1 that starts from the
+   operating point. A private copy of the bench ran bit 1 at equal phase to settle,
+   stepped the steered phase by 0 or 4 degrees at the start of bit 2, and took the
+   slope from both holds' moves in bit 2, with held_b read as the bench reads it and
+   the threshold from the bench's own strobe search in the same run of the row:
+
+   =======  ====================  ===============  =====================  ========
+   corner   held difference (mV)  threshold (mV)   slope (mV per degree)  offset
+   =======  ====================  ===============  =====================  ========
+   tt       -2.47                 +0.25            5.71                   0.48 deg
+   ss_cold  +1.50                 +1.93            3.70                   0.12 deg
+   =======  ====================  ===============  =====================  ========
+
+   For the 4 degree step at ss_cold hold A moved by -5.6 mV and hold B by +9.2 mV,
+   so doubling hold A's move reads 2.8 instead of 3.7 mV per degree. The row stays
+   open until the bench itself runs a settling bit and both holds' moves.
+
 Hold capacitors in common centroid
    The two hold capacitors were single instances side by side. Each is now two
-   8.12 um units (200.4 fF against 200.2 fF), placed A B B A with their switches and
-   dummies.
+   8.12 um units (200.4 fF against 200.2 fF). They were first placed A B B A with
+   their switches and dummies. Since the holds became mirror images (below), each
+   hold keeps its two units beside its own switch.
+
+Hold bootstrap too weak on the drawn core
+   The boosted gates carried 13.5 and 16.0 fF of wiring, 4.0 and 2.8 fF of it to
+   track_a_n and track_b_n, which fall just as the boost is needed, against a 25 fF
+   boost capacitor. At ss_cold the gate reached 0.95 to 0.97 V and the holds ended
+   their windows 8 to 11 mV short of the preamplifier output. Hold A is now drawn
+   once, with its own track driver, in a cell of its own that the core places twice,
+   the second time mirrored, so track_n stays inside the hold and is kept a free
+   track away from the boosted nodes. Spines also keep out from under a boost
+   capacitor, whose bottom plate moves. The gate carries 11.9 fF (0.56 fF of it to
+   track_n) and the boost capacitor is 64 fF. On the extracted core at ss_cold the
+   gate sits 0.86 V above the held level in the second bit, and hold A ended its
+   first window 0.67 mV from the preamplifier output (private copies of the offset
+   bench, the second on the layout before spines left the boost capacitors).
+
+Swap and hold lines coupled unequally into the quiet lines
+   The bias line ran up the left edge beside straight but not crossed, hold B's
+   boosted gate passed tail_gate, and the track allocator gave each hold's lines
+   different neighbours. The couplings below are the sums of the capacitors between
+   each pair of nets in build/extracted/cal_core.spice, before (commit ecdaacc) and
+   after.
+
+   ==========================  ===========  ==========
+   coupling (fF)               before       after
+   ==========================  ===========  ==========
+   straight, crossed to bias   9.29, 0.08   0.17, 0.21
+   straight, crossed to tail   0, 0         0.07, 0.06
+   gate A, gate B to tail      0, 1.42      0, 0
+   track_a_n, track_b_n to     0.31, 0.44   0.05, 0.05
+   own held node
+   bottom plate A, B to own    0.00, 0.17   0.14, 0.14
+   held node
+   bottom plate A, B to the    0.00, 0.47   0, 0
+   other held node
+   ==========================  ===========  ==========
+
+   A vss line now runs between bias and the swap lines in the LO-rate group, a vss
+   spine separates the quiet spines from the logic spines at the left, the spines
+   of the core keep four pitches clear of the holds, and hold B's control runs up the
+   right edge as hold A's runs up the left. Every coupling from a control line into
+   bias, tail_gate, held_a or held_b now equals its mirror within 0.05 fF.
+
+Hold A closed during the swap edge
+   The controller closes hold A on the clock edge that toggles swap. On the schematic
+   the switch gate falls about 100 ps after that edge, ahead of the disturbance that
+   the swap switches send to the preamplifier output. With the drawn wiring the gate
+   fell 250 to 450 ps after it, and hold A kept 4.5 to 7 mV of that disturbance,
+   which hold B, closing on the quiet strobe edge, does not. A second cause was the
+   hold's own ground device, which turned on with track_n while the follower still
+   joined the input to the bottom plate and pulled the preamplifier output down by
+   about 30 mV. The track driver's pMOS and the release pair are now 2u, the hold
+   control lines keep a free track, and the ground device is a weak 0.5u/1u. Hold A
+   now keeps -0.9 mV at tt and -0.1 mV at ss_cold across its close on the extracted
+   core (same private bench).
+
+Off swap switches pass the wrong LO (open)
+   Each swap switch carries 1.40 to 1.51 fF between its tap and its port on the
+   extracted core, whether it is on or off, most of it between the source and drain
+   strips of its four 3 um fingers. The design review puts the off switches' leak at
+   6 to 7% of the wrong LO against 0.2% on the schematic, and the plan asks for under
+   1%. At equal phase the leak is the same in both swap states, so it scales the
+   slope and adds no offset. No bench on the extracted core prints the leak yet,
+   and the switches are drawn as before. A neutralizing coupling from the opposite
+   tap of the other path, or a series-shunt switch, is still to be tried.
+
+Extracted offset run over its time budget (open)
+   An extracted offset sample took 6.6 and 7.0 minutes (tt, ss_cold) on one thread
+   of a loaded machine, against the plan's 4. Magic extracts every finger of a MOS
+   and every segment of a folded resistor as a device of its own, so the extracted
+   core had 261 MOS and 101 resistors against 115 and 29 in the schematic. The four
+   rsil loads were folded into 21 and 11 segments. On a 3 ns slice of the offset
+   bench, joining those chains in a copy of the netlist took the run from 34.4 to
+   24.9 s, and merging the fingers as well to 10.7 s. The loads are now folded into
+   5 and 3 segments, which leaves 257 MOS and 53 resistors and narrows the core
+   from 141 to 90 um, but a whole sample still took 6.2 to 6.5 minutes. Fewer, wider fingers in the static mirrors
+   and tails would change their sizes in the schematic too and are not tried yet.
 
 Benches
 -------

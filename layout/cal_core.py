@@ -778,7 +778,8 @@ def clearance(net, other):
 
 def draw_rows(drawing, specs, cell, outside):
     """Places rows bottom-up in cell and wires them. Each net in outside gets a spine to the cell's top
-    (+1) or bottom (-1) edge, returned as a pin there, and the spines and Metal4 stubs are returned too."""
+    (+1) or bottom (-1) edge, or just past its last track (0), returned as a pin there, and the spines and
+    Metal4 stubs are returned too."""
     drawing.target = cell
     rows = []
     columns = []
@@ -933,9 +934,8 @@ def hold(drawing, side):
     """Hold A drawn once. Hold B is its mirror image, with its outside nets renamed."""
     if 'hold' not in drawing.parts:
         cell = drawing.layout.create_cell('hold')
-        pins, metal4 = draw_rows(drawing, HOLD, cell, HOLD_OUTSIDE)
-        drawing.parts['hold'] = (cell, pins, metal4)
-    cell, pins, metal4 = drawing.parts['hold']
+        drawing.parts['hold'] = (cell, draw_rows(drawing, HOLD, cell, HOLD_OUTSIDE)[0])
+    cell, pins = drawing.parts['hold']
     if side == 'a':
         part = Part(cell, [], pins)
     else:
@@ -943,7 +943,6 @@ def hold(drawing, side):
         image.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.M90)))
         rename = {'held_a': 'held_b', 'hold_a': 'hold_b'}
         part = Part(image, [], [(rename.get(net, net), layer, (-x, y), way) for net, layer, (x, y), way in pins])
-        metal4 = [(net, -x, y1, y2) for net, x, y1, y2 in metal4]
     # Spines of the core keep four pitches clear of the whole hold, not only of its Metal4.
     box = part.bbox
     part.metal4 = [('hold', grid(box.left + PITCH * k), box.bottom, box.top)

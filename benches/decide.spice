@@ -87,7 +87,7 @@ xcal_en cal_en cal_en_in vdd_dig vss sg13g2_inv_4
 
 .control
 * measures print to /dev/null, because signoff reads name = value lines as figures
-save v(lo_ref_p) v(lo_ref_n) v(lo_str_p) v(lo_str_n) v(dec)
+save v(lo_ref_p) v(lo_ref_n) v(lo_str_p) v(lo_str_n) v(dec) v(vdd_cal)
 
 * Pass 1 finds the phase per code around the reference code (10 is ref_code above). Pass 2
 * detects at the upper code, then the lower, then holds each with cal_en low.
@@ -104,6 +104,7 @@ foreach pass 1 2
     alterparam switch3 = 31n
     alterparam cal_off = 100n
     set stop = 14n
+    let stop_check = 13.9e-9
     set window_a = 8e-9
     set window_b = 14e-9
   else
@@ -116,19 +117,47 @@ foreach pass 1 2
     alterparam switch3 = 47n
     alterparam cal_off = 44n
     set stop = 50n
+    let stop_check = 49.9e-9
     set window_a = 47e-9
     set window_b = 50e-9
   end
   reset
   tran 1p $stop 0 1p
 
+  * A transient that stopped early leaves short vectors, so the bench stops here.
+  let reached = -1
+  meas tran reached find v(dec) at=$&stop_check > /dev/null
+  if reached eq -1
+    echo "error: the transient of pass $pass did not reach its end"
+    quit 1
+  end
+
   if $pass = 2
+    * A failed find leaves the start value, so the test is for that value itself: a low dec
+    * can read a few nV below ground.
     let dec_hi = -1
     let dec_lo = -1
+    let early_hi = -1
+    let early_lo = -1
+    let supply = -1
     meas tran dec_hi find v(dec) at=25.9n > /dev/null
     meas tran dec_lo find v(dec) at=43.9n > /dev/null
-    if dec_hi lt 0 or dec_lo lt 0
+    meas tran early_hi find v(dec) at=25.6n > /dev/null
+    meas tran early_lo find v(dec) at=43.6n > /dev/null
+    meas tran supply find v(vdd_cal) at=25.9n > /dev/null
+    if dec_hi eq -1 or dec_lo eq -1 or early_hi eq -1 or early_lo eq -1 or supply eq -1
       echo "error: a decision was not measured"
+      quit 1
+    end
+
+    * settled logic levels
+    * Each decision must sit within a tenth of the supply of a rail at both reads, 0.3 ns apart,
+    * so a metastable or half-level dec stops the bench instead of counting as a decision.
+    let margin = 0.1 * supply
+    let settled_hi = (dec_hi lt margin and early_hi lt margin) or (dec_hi gt supply - margin and early_hi gt supply - margin)
+    let settled_lo = (dec_lo lt margin and early_lo lt margin) or (dec_lo gt supply - margin and early_lo gt supply - margin)
+    if settled_hi eq 0 or settled_lo eq 0
+      echo "error: a decision is not a settled logic level (dec $&early_hi then $&dec_hi V, $&early_lo then $&dec_lo V)"
       quit 1
     end
     set dec_hi = "$&dec_hi"

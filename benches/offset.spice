@@ -1,34 +1,25 @@
 Calibration core offset after port swapping
+* One mismatch sample: an LO run for the held difference and the slope, then LO-off runs for the comparator threshold.
 .include cells/cal_core.spice
 .include benches/mixer_load.spice
 
-* Two runs on one mismatch sample, which ngspice keeps across reset. The netlist of each run is picked
-* by mode, so the threshold search leaves out the LO sources. The holds' tracking limits are the
-* preamp bench's; a hold copy here would be a cell with no layout beside the drawn core.
-* mode 1: the controller's sequence at the LO, bit 1 at equal phase and the first half of bit 2 with the
-*         steered stand-in lagging by step_deg. The LO-rate steps are the whole cost of a sample, so the
-*         slope comes from hold A's move alone, doubled: swapping moves hold B by the same amount the
-*         other way.
-* mode 2: LO off, hold A kept, the bias current ramping so that hold B follows the preamplifier output,
-*         and a strobe every 4 ns. The held difference where dec falls is the comparator's threshold. A
-*         first pass over +/-12% of the bias finds the crossing and a last pass over an eighth of that span
-*         around it resolves it to about 0.5 mV. The extracted core's holds carry a common pedestal of
-*         about 10 mV, which can put the crossing outside +/-12%, so a pass that finds none is repeated
-*         over +/-30% before the last pass.
-
 .param mode=1 freq=49.5e9 amp=0.11 step_deg=4
 .param clock=2n edge=50p bit=18n
-.param ramp_start=12n ramp_stop=60n ramp_center=0 ramp_span=0.12
+.param sweep_center=0 sweep_span=0.3 sweep_bits=6
 
 vdig vdd_dig 0 {vdd_dig}
 vcal vdd_cal 0 {vdd}
 vbias vdd_bias 0 {vdd}
 
-* LO buffer stand-ins, 75 Ohm resistive load of a CML output at vdd - 0.3 V
-* amp = 0.11 gives 0.3 V p-p differential at the ports, the least the core must work from
-* The steered phase steps by -step_deg over 50 ps at the start of bit 2 (more delay, so it lags).
+* LO buffer stand-ins
+* 75 Ohm resistive load of a CML output at vdd - 0.3 V. amp = 0.11 gives 0.3 V p-p differential at
+* the ports, the least that the core must work from. The steered phase steps by -step_deg over 50 ps
+* (more delay, so it lags) at the start of bit 1, or of bit 2 when the LO run adds a first bit.
 .param lo_on={mode == 1 ? 1 : 0}
-vphase_step phase_step 0 pwl(0 0 {bit} 0 {bit+50p} 1)
+vstep_early step_early 0 pwl(0 0 {bit} 0 {bit+50p} 1)
+vstep_late step_late 0 pwl(0 0 {2*bit} 0 {2*bit+50p} 1)
+vselect select 0 1
+bphase phase_step 0 v = v(select)*v(step_early) + (1 - v(select))*v(step_late)
 bref_p lo_ref_p 0 v = vdd - 0.3 + amp*lo_on*sin(2*pi*freq*time)
 bref_n lo_ref_n 0 v = vdd - 0.3 - amp*lo_on*sin(2*pi*freq*time)
 bstr_p lo_str_p 0 v = vdd - 0.3 + amp*lo_on*sin(2*pi*freq*time - pi/180*step_deg*v(phase_step))
@@ -40,31 +31,26 @@ rstr_n lo_str_n str_n 75
 xload_ref ref_p ref_n mixer_load
 xload_str str_p str_n mixer_load
 
-* bias block stand-in: nMOS mirror sinking 20 uA from ical, ramped in mode 2
-.param ramp_on={mode == 2 ? 1 : 0}
-iref vdd_bias sink_gate pwl(0 20u {ramp_start-0.5n} 20u {ramp_start} {20u*(1+ramp_on*(ramp_center-ramp_span))} {ramp_stop} {20u*(1+ramp_on*(ramp_center+ramp_span))})
+* bias block stand-in
+* nMOS mirror sinking 20 uA from ical. In the threshold runs the current steps after hold A opens and
+* returns after the strobe, by an amount that grows from bit to bit, so hold B ends each bit at a level
+* that differs from hold A's by a growing amount.
+.param sweep_on={mode == 2 ? 1 : 0}
+vwindow window 0 pulse(0 1 {4*clock+0.5n} 0.5n 0.5n {5*clock+0.5n} {bit})
+vsweep sweep 0 pwl(0 0 {8*clock} 0 {8*clock+(sweep_bits-1)*bit} 1)
+bref vdd_bias sink_gate i = 20u*(1 + sweep_on*v(window)*(sweep_center + sweep_span*(2*v(sweep) - 1)))
 xsink_diode sink_gate sink_gate 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xsink ical sink_gate 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* controller stand-ins through kit inverters on vdd_dig, so each source carries the inverse of its pin
-* cal_en is high from the operating point on: the core is settled when bit 1 starts.
-* mode 1: hold A tracks clocks 3-4 and hold B clocks 7-8 of each 9-clock bit, the strobe rises as hold B opens
-* mode 2: hold A tracks 4 to 8 ns; from 12 ns, every 4 ns, hold B tracks for 3 ns, which its own kick on
-*         the preamplifier output needs, and the strobe follows for 0.9 ns
-.param a_delay={2*clock}
-.param a_period={mode == 1 ? bit : 1u}
-.param b_delay={mode == 1 ? 6*clock : 12n}
-.param b_width={mode == 1 ? 2*clock-edge : 3n-edge}
-.param b_period={mode == 1 ? bit : 4n}
-.param strobe_delay={mode == 1 ? 8*clock : 15n}
-.param strobe_width={mode == 1 ? clock-edge : 0.9n-edge}
-.param strobe_period={mode == 1 ? bit : 4n}
-.param swap_on={mode == 1 ? 1 : 0}
+* controller stand-ins
+* Each 9-clock bit as the controller runs it: swap high in clocks 5 to 9, hold A tracks in clocks 3
+* and 4, hold B in 7 and 8, and the strobe rises as hold B opens. The sources carry the inverse of
+* each pin into kit inverters on vdd_dig. cal_en is high from the operating point on.
 vcal_en_in cal_en_in 0 0
-vswap_in swap_in 0 pulse({vdd_dig} {vdd_dig*(1-swap_on)} {4*clock} {edge} {edge} {5*clock-edge} {bit})
-vhold_a_in hold_a_in 0 pulse({vdd_dig} 0 {a_delay} {edge} {edge} {2*clock-edge} {a_period})
-vhold_b_in hold_b_in 0 pulse({vdd_dig} 0 {b_delay} {edge} {edge} {b_width} {b_period})
-vstrobe_in strobe_in 0 pulse({vdd_dig} 0 {strobe_delay} {edge} {edge} {strobe_width} {strobe_period})
+vswap_in swap_in 0 pulse({vdd_dig} 0 {4*clock} {edge} {edge} {5*clock-edge} {bit})
+vhold_a_in hold_a_in 0 pulse({vdd_dig} 0 {2*clock} {edge} {edge} {2*clock-edge} {bit})
+vhold_b_in hold_b_in 0 pulse({vdd_dig} 0 {6*clock} {edge} {edge} {2*clock-edge} {bit})
+vstrobe_in strobe_in 0 pulse({vdd_dig} 0 {8*clock} {edge} {edge} {clock-edge} {bit})
 xcal_en_drive cal_en cal_en_in vdd_dig 0 sg13g2_inv_1
 xswap_drive swap swap_in vdd_dig 0 sg13g2_inv_1
 xhold_a_drive hold_a hold_a_in vdd_dig 0 sg13g2_inv_1
@@ -77,133 +63,234 @@ xdut ref_p ref_n str_p str_n swap hold_a hold_b strobe cal_en dec ical vdd_cal 0
 .nodeset v(xdut.tail_gate)=0.65 v(ical)=0.3
 
 .control
-* Results are kept as shell variables, since each analysis starts a new plot.
-* A measure that fails leaves its old value, so every figure below starts from a value that fails the row.
+* Results are kept as shell variables, since each analysis starts a new plot. A failed measure keeps
+* its old value, so each starts from a value that no circuit gives and is checked against it.
 
-* mode 1: the holds read just before the strobe of bit 1, where the comparator decides, and hold A again
-* once it has opened in bit 2
+* LO run
+* Bit 0 is read at equal phase and bit 1 with the steered stand-in lagging by step_deg. When a hold
+* ends its first window more than 1 mV from the preamplifier output, the run is stopped there and bit 0
+* only brings the chain and holds to the LO's level: bit 1 is read at equal phase and bit 2 with the step.
 alterparam mode = 1
 reset
-save v(xdut.held_a) v(xdut.held_b) v(dec) v(ref_p) v(ref_n)
-* Modes 1 and 2 run at reltol 1e-3. Their operating point with cal_en high failed at 1e-4 at ss_cold, and
-* the held voltages moved by under 1 uV against a run at 1e-4; the transient also saves a tenth of its
-* iterations.
+save v(xdut.held_a) v(xdut.held_b) v(xdut.amplified) v(xdut.eval_b) v(dec) v(vdd_cal) v(ref_p) v(ref_n)
 option reltol=1e-3
-tran 0.2p 26.4n 0 1p
+stop when time = 16.5n
+stop when time = 35.2n
+tran 0.2p 53.2n 0 1p
+
+let supply = -1
+meas tran supply find v(vdd_cal) at=1n > /dev/null
+let half = supply/2
+let start_level = 0.9*supply
+set half = "$&half"
+set start_level = "$&start_level"
+
+* hold minus preamplifier output at the end of each first window
+let track_a = v(xdut.held_a) - v(xdut.amplified)
+let track_b = v(xdut.held_b) - v(xdut.amplified)
+let first_a = 1
+let first_b = 1
+meas tran first_a find track_a at=7.99n > /dev/null
+meas tran first_b find track_b at=15.99n > /dev/null
+set first_a = "$&first_a"
+set first_b = "$&first_b"
+set warm_up = 0
+if abs(first_a) gt 1e-3 or abs(first_b) gt 1e-3
+  set warm_up = 1
+  alter vselect dc=0
+end
+resume
+if $warm_up = 1
+  resume
+end
 rusage time
-let lo_diff = v(ref_p) - v(ref_n)
-let lo_swing = 0
+delete all
+
+* the same in the bit that is read
+let track_a = v(xdut.held_a) - v(xdut.amplified)
+let track_b = v(xdut.held_b) - v(xdut.amplified)
+let offset = $warm_up*18e-9
+let t_end_a = offset + 7.99e-9
+let t_end_b = offset + 15.99e-9
+let settle_a = 1
+let settle_b = 1
+meas tran settle_a find track_a at=$&t_end_a > /dev/null
+meas tran settle_b find track_b at=$&t_end_b > /dev/null
+
+* held voltages as the comparator starts, at equal phase and with the step
+let t_eval1 = -1
+let t_eval2 = -1
+if $warm_up = 1
+  meas tran t_eval1 when v(xdut.eval_b)=$start_level fall=2 > /dev/null
+  meas tran t_eval2 when v(xdut.eval_b)=$start_level fall=3 > /dev/null
+else
+  meas tran t_eval1 when v(xdut.eval_b)=$start_level fall=1 > /dev/null
+  meas tran t_eval2 when v(xdut.eval_b)=$start_level fall=2 > /dev/null
+end
 let a1 = 1
 let b1 = -1
 let a2 = 1
-let dec1 = 0.5
+let b2 = -1
+meas tran a1 find v(xdut.held_a) at=$&t_eval1 > /dev/null
+meas tran b1 find v(xdut.held_b) at=$&t_eval1 > /dev/null
+meas tran a2 find v(xdut.held_a) at=$&t_eval2 > /dev/null
+meas tran b2 find v(xdut.held_b) at=$&t_eval2 > /dev/null
+let t_dec = t_eval1 + 1e-9
+let dec1 = -1
+meas tran dec1 find v(dec) at=$&t_dec > /dev/null
+let lo_diff = v(ref_p) - v(ref_n)
+let lo_swing = 0
 meas tran lo_swing pp lo_diff from=2n to=4n > /dev/null
-meas tran a1 find v(xdut.held_a) at=15.98n > /dev/null
-meas tran b1 find v(xdut.held_b) at=15.98n > /dev/null
-meas tran dec1 find v(dec) at=17.9n > /dev/null
-meas tran a2 find v(xdut.held_a) at=26.35n > /dev/null
-let diff1 = a1 - b1
-* volts per degree over the 4 degree step, positive when the lagging steered stand-in pulls A below B
-let slope = 2*(a1 - a2)/4
-let dec_equal = 0
-if dec1 > 0.5
-  let dec_equal = 1
+
+let lo_measured = 1
+if supply eq -1 or $first_a eq 1 or $first_b eq 1 or settle_a eq 1 or settle_b eq 1
+  let lo_measured = 0
 end
+if a1 eq 1 or b1 eq -1 or a2 eq 1 or b2 eq -1 or dec1 eq -1
+  let lo_measured = 0
+end
+
+* The steered path lagging pulls hold A down and hold B up, so both slopes are positive.
+let diff1 = a1 - b1
+let slope_a = (a1 - a2)/4
+let slope_b = (b2 - b1)/4
+let slope = slope_a + slope_b
+let dec_equal = dec1 gt half
+set lo_measured = "$&lo_measured"
 set a1 = "$&a1"
 set b1 = "$&b1"
 set diff1 = "$&diff1"
 set slope = "$&slope"
+set slope_a = "$&slope_a"
+set slope_b = "$&slope_b"
+set settle_a = "$&settle_a"
+set settle_b = "$&settle_b"
 set dec_equal = "$&dec_equal"
 set lo_swing = "$&lo_swing"
 
-* mode 2: strobe search, no LO; threshold where dec falls from 1 to 0. Strobe k rises at 11 + 4k ns, and
-* the bias there stands at ramp_center + ramp_span (2 (11 + 4k - 12)/48 - 1).
+* threshold runs
+* LO off, bits as above, and hold B's level stepped against hold A's over 6 bits. Where dec changes
+* between two bits the threshold is the mean of their held differences. The next pass is centred on
+* that crossing and spans 0.6 of the step each side, so each pass refines the step about fourfold.
 alterparam mode = 2
 set center = 0
-set span = 0.12
-set found_any = 0
-set fine = 0.015
-* A last pass that finds no crossing keeps the earlier threshold.
+set span = 0.3
 set threshold = 1
+set threshold_step = 1
+set threshold_hold = 1
+set searching = 1
 foreach pass 1 2 3
-  if $pass = 2
-    if $found_any = 1
-      continue
-    end
-    set span = 0.3
+  if $searching = 0
+    continue
   end
-  alterparam ramp_center = $center
-  alterparam ramp_span = $span
+  alterparam sweep_center = $center
+  alterparam sweep_span = $span
   reset
-  save v(xdut.held_a) v(xdut.held_b) v(dec)
+  save v(xdut.held_a) v(xdut.held_b) v(xdut.eval_b) v(dec) v(sweep)
   option reltol=1e-3
-  tran 2p 60n 0 20p
+  tran 2p 110.5n 0 20p
+
+  let t_first = -1
+  meas tran t_first when v(xdut.eval_b)=$start_level fall=1 > /dev/null
   let found = 0
-  let k = 2
-  while k < 13
-    let t_before = 11e-9 + 4e-9*(k-1) - 20e-12
-    let t_now = 11e-9 + 4e-9*k - 20e-12
-    let t_dec_before = t_before + 0.95e-9
-    let t_dec_now = t_now + 0.95e-9
+  let k = 1
+  while k < 6
+    let t_before = t_first + 18e-9*(k - 1)
+    let t_now = t_first + 18e-9*k
+    let t_dec_before = t_before + 3e-9
+    let t_dec_now = t_now + 3e-9
     let a_before = 1
     let b_before = -1
     let a_now = 1
     let b_now = -1
-    let dec_before = 0
-    let dec_now = 1
+    let dec_before = -1
+    let dec_now = -1
+    let sweep_before = -1
+    let sweep_now = -1
     meas tran a_before find v(xdut.held_a) at=$&t_before > /dev/null
     meas tran b_before find v(xdut.held_b) at=$&t_before > /dev/null
     meas tran a_now find v(xdut.held_a) at=$&t_now > /dev/null
     meas tran b_now find v(xdut.held_b) at=$&t_now > /dev/null
     meas tran dec_before find v(dec) at=$&t_dec_before > /dev/null
     meas tran dec_now find v(dec) at=$&t_dec_now > /dev/null
-    if found = 0
-      if dec_before > 0.5
-        if dec_now < 0.5
-          let threshold = (a_before - b_before + a_now - b_now)/2
-          let crossing = $center + $span*((4*k - 3)/24 - 1)
-          let found = 1
-        end
+    meas tran sweep_before find v(sweep) at=$&t_before > /dev/null
+    meas tran sweep_now find v(sweep) at=$&t_now > /dev/null
+    if found eq 0 and dec_before ne -1 and dec_now ne -1 and a_before ne 1 and a_now ne 1
+      if (dec_before gt $half) ne (dec_now gt $half)
+        let threshold = (a_before - b_before + a_now - b_now)/2
+        let threshold_step = abs(a_now - b_now - a_before + b_before)
+        let threshold_hold = (a_before + a_now)/2
+        let level_before = $center + $span*(2*sweep_before - 1)
+        let level_now = $center + $span*(2*sweep_now - 1)
+        let crossing = (level_before + level_now)/2
+        let next_span = 0.6*abs(level_now - level_before)
+        let found = 1
       end
     end
     let k = k + 1
   end
+
+  * A later pass that finds no crossing keeps the earlier one.
   if found = 1
     set threshold = "$&threshold"
+    set threshold_step = "$&threshold_step"
+    set threshold_hold = "$&threshold_hold"
     set center = "$&crossing"
-    if $pass < 3
-      set found_any = 1
-      let fine = $span/8
-      set fine = "$&fine"
-    end
-  end
-  if $pass = 2
-    set span = $fine
-  end
-  if $pass = 1
-    if $found_any = 1
-      set span = $fine
-    end
+    set span = "$&next_span"
+  else
+    set searching = 0
   end
 end
-let threshold = $threshold
 
 * figures
-* after_deg: the held difference of bit 1 less the comparator threshold, over the slope. Without a
-* crossing the threshold stays at 1 V, and a slope of the wrong sign gives 999; either fails the row.
+* after_deg is the held difference at equal phase less the threshold, over the slope. It stays at 999 when a
+* measure did not run, no crossing was found or the slope has the wrong sign.
+let threshold = $threshold
 let after = 999
-if $slope > 0
+if $lo_measured = 1 and threshold ne 1 and $slope gt 0
   let after = abs($diff1 - threshold)/$slope
 end
-let comp = abs(threshold)*1000
+if $lo_measured = 0
+  echo "error: a measure of the LO run did not run"
+end
+if threshold eq 1
+  echo "error: no comparator threshold was found"
+end
 let slope_mv = $slope*1000
+let slope_a_mv = $slope_a*1000
+let slope_b_mv = $slope_b*1000
 let residual_mv = ($diff1 - threshold)*1000
+let comp = abs(threshold)*1000
+let comp_step = $threshold_step*1000
+let margin_a = $a1 - 0.05
+if 0.55 - $a1 lt margin_a
+  let margin_a = 0.55 - $a1
+end
+let margin_b = $b1 - 0.05
+if 0.55 - $b1 lt margin_b
+  let margin_b = 0.55 - $b1
+end
+let first_a_mv = $first_a*1000
+let first_b_mv = $first_b*1000
+let settle_a_mv = $settle_a*1000
+let settle_b_mv = $settle_b*1000
 echo "after_deg = $&after"
 echo "slope_mv_deg = $&slope_mv"
+echo "slope_a_mv_deg = $&slope_a_mv"
+echo "slope_b_mv_deg = $&slope_b_mv"
 echo "residual_mv = $&residual_mv"
 echo "hold_a_v = $a1"
 echo "hold_b_v = $b1"
+echo "hold_a_margin_v = $&margin_a"
+echo "hold_b_margin_v = $&margin_b"
+echo "first_window_a_mv = $&first_a_mv"
+echo "first_window_b_mv = $&first_b_mv"
+echo "window_a_mv = $&settle_a_mv"
+echo "window_b_mv = $&settle_b_mv"
 echo "comp_mv = $&comp"
+echo "comp_step_mv = $&comp_step"
+echo "threshold_hold_v = $threshold_hold"
+echo "warm_up = $warm_up"
 echo "dec_equal = $dec_equal"
 echo "lo_swing_v = $lo_swing"
 .endc

@@ -1,5 +1,5 @@
 Calibration core offset after port swapping
-* One mismatch sample: an LO run for the held difference and the slope, then LO-off runs for the comparator threshold.
+* An LO run for the held difference and the slope, then LO-off runs for the comparator threshold
 .include cells/cal_core.spice
 .include benches/mixer_load.spice
 
@@ -188,7 +188,7 @@ foreach pass 1 2 3
   reset
   save v(xdut.held_a) v(xdut.held_b) v(xdut.eval_b) v(dec) v(sweep)
   option reltol=1e-3
-  tran 2p 110.5n 0 20p
+  tran 2p 110.13n 0 20p
 
   let t_first = -1
   meas tran t_first when v(xdut.eval_b)=$start_level fall=1 > /dev/null
@@ -197,8 +197,8 @@ foreach pass 1 2 3
   while k < 6
     let t_before = t_first + 18e-9*(k - 1)
     let t_now = t_first + 18e-9*k
-    let t_dec_before = t_before + 3e-9
-    let t_dec_now = t_now + 3e-9
+    let t_dec_before = t_before + 2.5e-9
+    let t_dec_now = t_now + 2.5e-9
     let a_before = 1
     let b_before = -1
     let a_now = 1
@@ -230,7 +230,8 @@ foreach pass 1 2 3
     let k = k + 1
   end
 
-  * A later pass that finds no crossing keeps the earlier one.
+  * A later pass that finds no crossing keeps the earlier one, and the next pass looks again over
+  * 2.5 times the span.
   if found = 1
     set threshold = "$&threshold"
     set threshold_step = "$&threshold_step"
@@ -238,7 +239,12 @@ foreach pass 1 2 3
     set center = "$&crossing"
     set span = "$&next_span"
   else
-    set searching = 0
+    if $pass = 1
+      set searching = 0
+    else
+      let wider = 2.5*$span
+      set span = "$&wider"
+    end
   end
 end
 

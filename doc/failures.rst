@@ -471,16 +471,99 @@ Hold capacitors in common centroid
    8.12 um units (200.4 fF against 200.2 fF), placed A B B A with their switches and
    dummies.
 
+Holds and preamplifier still settling on the extracted core (open)
+   A 36 ns run of the offset bench's LO sequence on the extracted core at ss_cold
+   (no mismatch, every hold and chain node saved) shows three effects. The boosted
+   gates reach only 0.96 V (hold A) and 0.95 V (hold B), 0.67 to 0.68 V above the
+   held level against the 0.8 V the plan asks for, because about 15 fF of gate
+   wiring shares the 25 fF boost charge. Hold A then ends its first window 7.4 mV and
+   hold B 9.3 mV below the preamplifier output, and even in the second bit, which
+   starts within 3 mV, hold B ends 1.9 mV short. The preamplifier output itself
+   still moves 5.7 mV during hold A's window of the second bit and sits 10 mV higher
+   at the end of that window than in the first bit. About 0.9 ns after hold B opens
+   the comparator starts, and its tail lifts both held nodes by 11 to 41 mV, by
+   different amounts, so the held voltages must be read as the comparator starts
+   and not after it.
+
 Benches
 -------
 
-decide over its time budget at ss_cold (open)
+A low decision read as not measured
+   decide started each decision from -1 and took any value below 0 V as a measure
+   that had not run. A low dec that undershot to -18 nV stopped a run at ss_cold
+   with "a decision was not measured", although both decisions had been made and
+   differed. The bench now tests for the start value itself, and it stops with an
+   error unless each decision lies within a tenth of the supply of a rail both
+   0.3 ns before and at the moment it is read, so a metastable or half-level dec is
+   never taken as a decision. It also stops when a pass's transient ends early.
+
+No operating point for decide at ss_cold on the extracted core
+   With the extracted core in signoff/lo_align.toml, decide at ss_cold failed gmin
+   and source stepping and the transient operating point ("timestep too small"),
+   and went on to print a bracket from empty vectors. The configuration now sets
+   rshunt to 1e12 as signoff/cal_core.toml does, and the operating point converges
+   by dynamic gmin stepping.
+
+Offset bench took its slope from one hold
+   The offset bench took the slope from hold A's move alone, doubled, read hold B
+   while it still tracked, and started both holds from the operating point. On the
+   extracted core the holds move unequally: at ss_cold (sample 1 of
+   ``signoff sim signoff/lo_align.toml offset --corner ss_cold --samples 2``) hold A
+   moves 1.45 and hold B 2.53 mV per degree, so doubling hold A gave 2.90 against
+   3.98 mV per degree. The bench now keeps the phase step for a whole bit and reads
+   both holds as the comparator starts (eval_b falling through 90% of the supply,
+   after hold B has opened and before the comparator's own kick). It runs a first
+   bit with the LO on whenever a hold ends its first window more than 1 mV from the
+   preamplifier output, and it takes the comparator threshold from LO-off runs with
+   the controller's 9-clock bits, read at the same instant. On the schematic at tt
+   the holds end their first windows within 0.11 and 0.28 mV, so no first bit is
+   run, and the figure is 0.10 degree. On the extracted core at tt
+   (``signoff sim signoff/cal_core.toml offset --corner tt``) the holds also settle
+   from the operating point (0.21 and 0.49 mV), and the figure is 0.53 degree with
+   slopes of 1.76 and 2.99 mV per degree.
+
+Threshold runs stopped at their last step
+   With the threshold runs ending at 110.5 ns, a multiple of their 20 ps step cap,
+   ngspice reported "timestep too small" at exactly 110.5 ns (a step of 2.5e-23 s,
+   on the gate driver's npn13G2 or on a supply branch) in runs on the schematic
+   and on the extracted core, after every needed point had been computed. signoff
+   counts the message as a failed run. The runs now end at 110.13 ns.
+
+Coarse threshold on some samples (open)
+   On the schematic at ss_cold, sample 1 of lo_align.toml found the crossing in the
+   first threshold run (16 mV step) but not in the second, which spans 0.6 of that
+   step each side, so only the third, widened run refined it, to 8.8 mV. Its figure
+   of 0.20 degree is therefore uncertain by about 0.3 degree. The bench prints the
+   step as comp_step_mv. Why the crossing moved between runs is not found yet.
+
+Cost of an offset sample on the extracted core (open)
+   An offset sample on the extracted core took 14.3 minutes at ss_cold (the run
+   above), 10.3 of them in the 53 ns LO run and about 80 s in each of the three
+   LO-off threshold runs, against 4 minutes planned. A 10 ns slice of the LO run
+   with ``rusage all`` stepped at its 1 ps cap throughout, with no rejected step and
+   3.0 Newton iterations a step, so no slowly settling node forces small steps. It
+   spent 82% of 120 s in device evaluation and 9% in factoring. KLU took 120.9 s
+   against 120.2 s, and leaving out all 1615 wiring capacitors saved only 3%. The
+   extraction lists every finger as its own instance (261 MOS against 115 in the
+   schematic), and the same slice with parallel fingers merged into one instance
+   each took 70.5 s. A 2 ps cap halved the time but moved the preamplifier output
+   by 3 mV at 8 ns, and a 100 ps cap in a threshold run took a third of the time
+   but changed a decision, so both caps stay. The first bit stays while the holds
+   miss 1 mV in their first window (open).
+
+decide over its time budget (open)
    In the clean-clone CI run of commit bdc0cca, with eight runs on eight cores,
    decide took 23 CPU minutes at ss_cold, 20 at tt and ff_hot and 16 at ss_hot,
    against a budget of 20 a corner. The revised preamplifier and low-pass added
    eight transistors to the core, and on the core before them decide had taken 18
    minutes at tt and ss_hot. Shorter passes, or fewer devices in the core during
    decide, are still to be tried.
+
+   On the extracted core a corner costs about twice the 25 minutes now booked. At
+   tt decide took 44.9 CPU minutes (10.5 in the 14 ns first pass, 34.3 in the 50 ns
+   second), and at ss_cold the signoff run stopped at its 40-minute limit in the
+   second pass after 11.1 minutes in the first. The first pass averaged 0.64 ps and
+   3.8 Newton iterations a step, with 79% of the time in device evaluation.
 
 Bracket of the decide bench taken with cal_en low
    For a few runs on 2026-12-20 the decide bench took its bracket from phases with
@@ -552,11 +635,15 @@ Single-crossing phases moved with reltol
    49.5 GHz component over 48 output cycles on a uniform grid, which averages the
    interpolation and drops the tripler's spurs at the drive frequency.
 
-reltol of 1e-3 kept in align and decide
-   The two whole-circuit benches set reltol to 1e-3 over the configuration's 1e-4.
-   decide at tt was run both ways on the same circuit (the first cut's trim bank).
-   The phase error at the lower code read 0.216 and 0.187 degree and at the upper
-   code 1.180 and 1.205 degree (moves of 0.029 and 0.025), both runs chose code 14,
-   and 1e-4 took about 2.3 times the CPU time (45 against 19 minutes). Only the
-   phase per code, read at 7 to 8 ns just after lock to find the bracket, moved
-   more (1.005 against 1.081).
+reltol of 1e-3 kept in align, decide and offset
+   The three benches on the whole circuit or the core set reltol to 1e-3 over the
+   configuration's 1e-4. On the extracted core at ss_cold, sample 1 of the offset
+   bench read 1.921 degree at 1e-3 and 1.926 at 1e-4, with the same slope (3.981 mV
+   per degree) and held voltages within 1 uV, and a threshold of 0.270 against
+   0.291 mV. It took 14.3 against 16.3 CPU minutes, since the LO run stays at its
+   1 ps step cap either way. decide at tt on the extracted core (one run of the
+   deck at 1e-3) chose code 13 at 0.707 degree, and the two decisions differed.
+   Its run at 1e-4 went through the first pass only, see below. An earlier
+   comparison on the schematic, with the first cut's trim bank, moved the phase
+   error by 0.029 and 0.025 degree and the phase per code by 0.076, and took 45
+   against 19 minutes.

@@ -4,10 +4,6 @@ lo_align decision at the two trim codes that bracket alignment
 .include benches/mixer_load.spice
 .include benches/sources.spice
 
-* A 1 ps step cap and reltol of 1e-3 halve the run time of these long RF transients. At tt
-* the phase error of decide moved by under 0.03 degree against reltol 1e-4.
-.option reltol=1e-3
-
 * Both LO paths and the calibration core on transistors; the bench plays the controller.
 
 .param f_out=49.5e9

@@ -563,7 +563,9 @@ decide over its time budget (open)
    tt decide took 44.9 CPU minutes (10.5 in the 14 ns first pass, 34.3 in the 50 ns
    second), and at ss_cold the signoff run stopped at its 40-minute limit in the
    second pass after 11.1 minutes in the first. The first pass averaged 0.64 ps and
-   3.8 Newton iterations a step, with 79% of the time in device evaluation.
+   3.8 Newton iterations a step, with 79% of the time in device evaluation. Those
+   runs were at reltol 1e-3. At the 1e-4 that decide now takes, the first pass alone
+   took 21.8 minutes at tt, so every corner passes the bench's 40-minute limit.
 
 Bracket of the decide bench taken with cal_en low
    For a few runs on 2026-12-20 the decide bench took its bracket from phases with
@@ -590,7 +592,7 @@ Full search too slow for a 60 minute limit
    With a 0.5 ps step cap and reltol of 1e-4 the whole macro took about 0.41 ps
    a step and 11.6 ms a step, and the 120 ns search had not finished after 60
    minutes. The align and decide decks now cap the step at 1 ps and set reltol
-   to 1e-3, which halves the steps (see reltol of 1e-3 kept, below).
+   to 1e-3, which halves the steps (see the reltol note below).
 
 Controller pin cells took a third of the transistors
    The co-simulated controller had a kit buffer on every pin, 96 of the 312
@@ -635,15 +637,16 @@ Single-crossing phases moved with reltol
    49.5 GHz component over 48 output cycles on a uniform grid, which averages the
    interpolation and drops the tripler's spurs at the drive frequency.
 
-reltol of 1e-3 kept in align, decide and offset
-   The three benches on the whole circuit or the core set reltol to 1e-3 over the
-   configuration's 1e-4. On the extracted core at ss_cold, sample 1 of the offset
-   bench read 1.921 degree at 1e-3 and 1.926 at 1e-4, with the same slope (3.981 mV
-   per degree) and held voltages within 1 uV, and a threshold of 0.270 against
-   0.291 mV. It took 14.3 against 16.3 CPU minutes, since the LO run stays at its
-   1 ps step cap either way. decide at tt on the extracted core (one run of the
-   deck at 1e-3) chose code 13 at 0.707 degree, and the two decisions differed.
-   Its run at 1e-4 went through the first pass only, see below. An earlier
-   comparison on the schematic, with the first cut's trim bank, moved the phase
-   error by 0.029 and 0.025 degree and the phase per code by 0.076, and took 45
-   against 19 minutes.
+reltol of 1e-3 kept in align and offset, not in decide
+   On the extracted core at ss_cold, sample 1 of the offset bench read 1.921 degree
+   at reltol 1e-3 and 1.926 at the configuration's 1e-4, with the same slope (3.981
+   mV per degree), held voltages within 1 uV and a threshold of 0.270 against 0.291
+   mV. It took 14.3 against 16.3 CPU minutes, since the LO run stays at its 1 ps
+   step cap either way, so offset keeps 1e-3. decide at tt on the extracted core
+   chose code 13 at 0.707 degree at 1e-3 (44.9 CPU minutes). At 1e-4 its first pass
+   alone took 21.8 minutes against 10.5, and it read 1.624 degree per code against
+   1.494, which moved the bracket from codes 13 and 14 to 12 and 13. decide now runs
+   at the configuration's 1e-4. Its second pass at 1e-4 was not run. align still
+   sets 1e-3 and was not compared on the extracted core. An earlier comparison of
+   decide on the schematic, with the first cut's trim bank, moved the phase error
+   by 0.029 and 0.025 degree and the phase per code by 0.076.

@@ -549,7 +549,8 @@ Cost of an offset sample on the extracted core (open)
    each took 70.5 s. A 2 ps cap halved the time but moved the preamplifier output
    by 3 mV at 8 ns, and a 100 ps cap in a threshold run took a third of the time
    but changed a decision, so both caps stay. The first bit stays while the holds
-   miss 1 mV in their first window (open).
+   miss 1 mV in their first window (open). On the schematic a sample now takes 4.6
+   minutes at tt and 4.8 to 8.9 at ss_cold, against about 2.5 before.
 
 decide over its time budget (open)
    In the clean-clone CI run of commit bdc0cca, with eight runs on eight cores,

@@ -10,12 +10,14 @@ xin_1n drop_1n in_n tail_1 vdd_cal sg13_lv_pmos w=50u l=0.2u ng=8 as=8.5p ad=8.5
 * sink replica, a tenth of the pair (about 60 uA at tt); its halves see both inputs, so the signal cancels
 xreplica_1p sink_gate in_p tail_1 vdd_cal sg13_lv_pmos w=5u l=0.2u ng=2 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xreplica_1n sink_gate in_n tail_1 vdd_cal sg13_lv_pmos w=5u l=0.2u ng=2 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-* 8u x 1u, the sinks' current density
-xsink_diode sink_gate sink_gate vss vss sg13_lv_nmos w=8u l=1u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 4.5 times the diode, 85% of each side's current; saturated at the 0.32 V level, 0.7 mV (1 sigma) of offset
-xsink_p drop_1p sink_gate vss vss sg13_lv_nmos w=36u l=1u ng=8 as=6.1p ad=6.1p ps=38.7u pd=38.7u
-xsink_n drop_1n sink_gate vss vss sg13_lv_nmos w=36u l=1u ng=8 as=6.1p ad=6.1p ps=38.7u pd=38.7u
-* 7.3 kOhm, 0.32 V at tt
+* 8u x 2u, the sinks' current density
+xsink_diode sink_gate sink_gate vss vss sg13_lv_nmos w=8u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 4.5 times the diode, 85% of each side's current
+* L = 2u halves their offset to 0.4 mV (1 sigma) at the drain capacitance of 1u; a wider sink kept more
+* of the previous window in the low-pass.
+xsink_p drop_1p sink_gate vss vss sg13_lv_nmos w=36u l=2u ng=8 as=6.1p ad=6.1p ps=38.7u pd=38.7u
+xsink_n drop_1n sink_gate vss vss sg13_lv_nmos w=36u l=2u ng=8 as=6.1p ad=6.1p ps=38.7u pd=38.7u
+* 7.3 kOhm
 xload_1p drop_1p vss vss rsil w=0.5u l=520u
 xload_1n drop_1n vss vss rsil w=0.5u l=520u
 

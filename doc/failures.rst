@@ -403,17 +403,37 @@ Tuned gate driver moved the LO paths between swap states (open)
    at ss_cold and 4 of 30 samples missed 1 degree (worst 3.78). Both revisions are
    kept off the core.
 
-Preamplifier offset judged about the mean (open)
+Preamplifier offset judged about the mean
    The preamp bench printed the input offset as a magnitude, which signoff judged
    at the mean plus 3 sigma, about 2.6 sigma of a zero-mean offset. It read 5.3 mV
    against 6.0 in the clean-clone CI run of commit bdc0cca. The bench now prints
    the signed offset and the row has a min of -6.0 as well, so 3 sigma is taken
    about the mean on both sides. In `signoff sim signoff/lo_align_checks.toml
-   preamp --corner tt` (30 samples, commit 4a2c8eb, schematic) the samples run
-   from -2.49 to 3.75 mV with a sigma of 1.94 mV, and the row reads 6.03 mV
-   against 6.0, so it misses. The hold mismatch of the same run reads -1.99 to
-   1.36 mV against 2.0 and holds. The first pair (1 mV at 1 sigma) and the first
-   sinks (0.7 mV) set most of the offset.
+   preamp --corner tt` (30 samples, commit 4a2c8eb, schematic) the samples ran
+   from -2.49 to 3.75 mV with a sigma of 1.94 mV, and the row read 6.03 mV
+   against 6.0.
+
+   We split the offset by turning the kit's mismatch on for one device group at
+   a time in a DC deck of the preamplifier alone (300 seeds, tt, schematic, not
+   kept in the project). The first pair gave 1.55 mV of the 1.82 mV sigma, the
+   first sinks 0.8, the second pair 0.4 and everything else under 0.1. Only 1.0
+   mV of the pair's share is threshold mismatch. The rest is the kit's length
+   mismatch, 2 nm a device whatever its fingers, which is 1% of a 0.2 um gate.
+   A larger pair cuts it but adds input capacitance, and the low-pass residue
+   did not survive that: 50 by 0.3 um gave 3.0e-3 at ss_cold with the best
+   neutralization, and even 56 by 0.2 um gave 1.2e-3 at ss_cold and ff_hot.
+
+   The first sinks now have L = 2 um at the same width, which halves their share
+   without adding drain capacitance. In the same bench on the schematic the row
+   reads 5.72 mV (sigma 1.83 mV) and hold_mismatch -2.00 mV, both inside their
+   limits with little to spare. The gain is 26.7, 26.9 and 23.4 at tt, ss_cold
+   and ff_hot, and the low-pass residue 2.1e-4, 8.8e-4 and 8.0e-4. Drawing each
+   side of the first pair as two schematic devices, as the layout already draws
+   its halves, brought the row to 3.95 mV in the kit's model, because the model
+   draws its length error once an instance. That gain depends on how the model
+   counts instances rather than on the silicon, and an extracted netlist whose
+   parallel fingers are joined would lose it, so it was not kept. The 4 mV that
+   the plan's budget for the detector drive asks for is still open.
 
 Calibration core layout
 -----------------------

@@ -26,9 +26,15 @@ $(CTRL_LIB): $(CTRL_RTL)
 
 PYTHON_EXE ?= python3
 
-.PHONY: layout
+.PHONY: layout extracted
 layout:
 	$(PYTHON_EXE) layout/cal_core.py
+
+# Magic lists every finger of a MOS as a device of its own, which tripled the cost of a step of the
+# core. The benches simulate its netlist with each device's parallel fingers joined again.
+extracted: layout
+	signoff extract -D joined= signoff/cal_core.toml cal_core
+	python3 -m lo_align.extracted build/extracted/cal_core.spice build/extracted/cal_core_joined.spice
 
 # Tests and sign-off
 
@@ -46,7 +52,7 @@ CORES := $(shell nproc)
 OTHER_CONFIGS := $(words $(filter-out signoff/lo_align.toml,$(CONFIGS)))
 MAIN_CORES := $(shell echo $$(( $(CORES) > $(OTHER_CONFIGS) ? $(CORES) - $(OTHER_CONFIGS) : 1 )))
 
-signoff: ctrl layout
+signoff: ctrl extracted
 	@echo "Unmet rows and parts not built yet (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d'
 	@mkdir -p build/logs

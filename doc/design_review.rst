@@ -347,7 +347,10 @@ covered get figures once the redrawn core has run.
        capacitance, no falling line beside a boosted gate, and each hold settled
        within 1 mV by the end of its window on the extracted core.
      - offset bench on the extracted core; offset_after_swap in
-       signoff/cal_core.toml
+       signoff/cal_core.toml. With a 64 fF boost capacitor against 11.9 fF on the
+       drawn gate, both holds end their first window within 0.7 mV of the
+       preamplifier output at tt and ss_cold (signoff run of cal_core.toml, commit
+       01e0a7f, extracted)
    * - R29
      - The extracted detector gain is about 0.37 of the schematic's, because the
        extracted gate and channel swings are each about 0.6 of the schematic's. A
@@ -372,7 +375,11 @@ covered get figures once the redrawn core has run.
        inputs routed as mirror images, bias and tail_gate shielded with vss,
        couplings equal within 0.1 fF, and off switches leaking under 1%.
      - offset bench on the extracted core; offset_after_swap in
-       signoff/cal_core.toml
+       signoff/cal_core.toml; the couplings before and after the holds were
+       mirrored are tabled in doc/failures.rst (each control line into bias,
+       tail_gate, held_a and held_b now equal within 0.05 fF). Not yet covered: the
+       comparator and the hold outputs, which set a 7 to 8 mV threshold on the
+       extracted core, and the off switches' leak
    * - R31
      - The offset bench took the slope from hold A's move alone, doubled, assuming
        that hold B moves as much the other way, which is what the extracted core
@@ -393,7 +400,9 @@ covered get figures once the redrawn core has run.
        the extracted core, and both rows stand in signoff/pending under their own
        keys with the extracted figures until met. An extracted offset sample costs
        at most 2.5 CPU minutes.
-     - decide and offset on the extracted core in signoff/lo_align.toml
+     - decide, offset, align and idle on the extracted core in
+       signoff/lo_align.toml; decision, align_every_corner and offset_after_swap
+       stand in signoff/pending with their extracted figures
    * - R33
      - The preamplifier offset and hold mismatch rows printed a magnitude judged at
        the mean plus 3 sigma, about 2.6 sigma of a zero-mean offset. post.align had
@@ -456,4 +465,8 @@ covered get figures once the redrawn core has run.
        on the extracted netlist and the first window's start settled rather than
        simulated. align and decide are booked at their measured extracted cost, and
        the locked sample count stays.
-     - the bench times that CI prints, and the whole run's time
+     - the bench times that CI prints, and the whole run's time. The benches
+       simulate the extracted core with each device's parallel fingers joined
+       (lo_align/extracted.py), which took the idle bench from 7.1 to 2.4 CPU
+       minutes; an offset sample still costs about 6 and a decide corner more than
+       its 40-minute limit

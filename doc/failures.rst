@@ -532,6 +532,22 @@ Extracted core misses the offset row (open)
    so doubling hold A's move reads 2.8 instead of 3.7 mV per degree. The row stays
    open until the bench itself runs a settling bit and both holds' moves.
 
+   With the revised offset bench and the redrawn core, `signoff run
+   signoff/cal_core.toml` (commit 01e0a7f, extracted, fingers joined) reads 1.002
+   degree at tt and 1.269 at ss_cold. The holds now settle in their first windows
+   (0.002 and 0.22 mV at tt, 0.68 and 0.34 mV at ss_cold), the slopes are 8.5 and
+   5.8 mV per degree, and the held difference at equal phase is only -1.65 and
+   +0.57 mV. What is left is the comparator: on the extracted core it decides at a
+   held difference of +6.9 mV at tt and +7.9 mV at ss_cold, where the schematic's
+   threshold is under 1 mV. Its latch nodes are not drawn as a mirror pair.
+   xcomparator.out_n carries 1.14 fF to eval_b against 0.54 fF on out_p, out_p
+   carries 1.40 fF to vdd_cal against 0.68 fF, and the SR latch sits to one side
+   of the input pair, so qb_int carries 14.9 fF against 12.7 fF on q_int. The holds
+   differ too, held_a carrying 0.97 fF to en and 19.2 fF in all against 20.9 fF on
+   held_b. Drawing the comparator and the hold outputs as mirror pairs, as the
+   holds themselves now are, is the next step. The layout fault on hold B's control
+   line cannot be caught until then, since the row already fails without it.
+
 Hold capacitors in common centroid
    The two hold capacitors were single instances side by side. Each is now two
    8.12 um units (200.4 fF against 200.2 fF). They were first placed A B B A with
@@ -611,8 +627,18 @@ Extracted offset run over its time budget (open)
    bench, joining those chains in a copy of the netlist took the run from 34.4 to
    24.9 s, and merging the fingers as well to 10.7 s. The loads are now folded into
    5 and 3 segments, which leaves 257 MOS and 53 resistors and narrows the core
-   from 141 to 90 um, but a whole sample still took 6.2 to 6.5 minutes. Fewer, wider fingers in the static mirrors
-   and tails would change their sizes in the schematic too and are not tried yet.
+   from 141 to 90 um, but a whole sample still took 6.2 to 6.5 minutes. Fewer,
+   wider fingers in the static mirrors and tails would change their sizes in the
+   schematic too and are not tried.
+
+   The benches now simulate the extracted core with the parallel fingers of each
+   device joined again (`make extracted`, lo_align/extracted.py): 257 fingers
+   become the schematic's 115 devices, with their junction areas summed by side
+   and every wiring capacitor kept, and signoff checks that netlist against the
+   schematic as it checks Magic's. The idle bench at ff_hot took 2.4 CPU minutes
+   against 7.1 with every finger apart and read 3.65 against 3.55 uA. An offset
+   sample of lo_align.toml at ss_cold took about 6 minutes with the warm-up bit,
+   still over the 4 planned.
 
 Holds and preamplifier still settling on the extracted core (open)
    A 36 ns run of the offset bench's LO sequence on the extracted core at ss_cold
@@ -627,6 +653,11 @@ Holds and preamplifier still settling on the extracted core (open)
    the comparator starts, and its tail lifts both held nodes by 11 to 41 mV, by
    different amounts, so the held voltages must be read as the comparator starts
    and not after it.
+
+   On the redrawn core, with its 64 fF boost capacitor, the nominal case settles in
+   the first window at every corner that ran (0.68 and 0.34 mV at ss_cold), but in
+   the two mismatch samples at ss_cold hold B ended its first window 1.2 and 2.0 mV
+   short, so those samples run the warm-up bit.
 
 Benches
 -------

@@ -29,26 +29,32 @@ cancel. Only hold mismatch and comparator offset remain, divided by the preampli
 
 ## Results
 
-The whole-circuit benches of signoff/lo_align.toml simulate the calibration core's schematic,
-so every figure in the first table comes from the schematic. The figures are from one run of
-`.ci/run` in a clean clone on 2026-12-20 (commit bdc0cca), which runs every configuration. A
+Every bench of signoff/lo_align.toml now simulates the drawn calibration core extracted (with
+the parallel fingers of each device joined, below), while the LO paths, the bias block and the
+controller's pin cells are schematics with estimated wire loads. The figures are from one run of
+`.ci/run` in a clean clone on 2026-12-21 (commit a18601c), which runs every configuration. A
 figure that misses its limit stands in [signoff/pending](signoff/pending) with its reason, and
 CI prints that list.
 
-| row | limit | figure | corners |
-|---|---|---|---|
-| align_typical | at most 3 deg | 0.47 deg (search ends on code 22) | tt |
-| power | at most 80 mW | 62.0 mW | tt |
-| decision | 1 | 1 at every corner | tt, ss_cold, ss_hot, ff_hot |
-| align_every_corner | at most 3 deg | 0.80, 0.32, 0.78, 0.73 deg | tt, ss_cold, ss_hot, ff_hot |
-| tripler_lock | at most 2 deg | 0.51, 1.03, no lock, 1.16 deg | tt, ss_cold, ss_hot, ff_hot |
-| tripler_start | at most 10 ns | 7.23, 8.02, no lock, 8.39 ns | tt, ss_cold, ss_hot, ff_hot |
-| offset_after_swap | at most 1 deg | 30 of 30 samples within 1 deg (worst 0.94) | ss_cold, 30 samples |
-| cal_current_after_done | at most 5 uA | 3.23 uA | ff_hot |
-| calibrated_error, model_yield, model_agreement | | not built yet | |
-| logic and flow rows | | not built yet | |
-| amplitude_mismatch (stretch) | at most 0.35 dB | 1.48, 2.52, no lock, 1.14 dB | tt, ss_cold, ss_hot, ff_hot |
-| coarse_states (stretch) | at most 3 deg | 67 deg | tt |
+| row | limit | figure | corners | core |
+|---|---|---|---|---|
+| align_typical | at most 3 deg | 0.43 deg (search ends on code 22) | tt | extracted |
+| power | at most 80 mW | 61.9 mW | tt | extracted |
+| decision | 1 | no figure: decide passed its 40-minute limit at tt, ss_hot and ff_hot, and stopped at its initial point at ss_cold | tt, ss_cold, ss_hot, ff_hot | extracted |
+| align_every_corner | at most 3 deg | no figure, as for decision | tt, ss_cold, ss_hot, ff_hot | extracted |
+| tripler_lock | at most 2 deg | 0.51, 1.03, no lock, 1.16 deg | tt, ss_cold, ss_hot, ff_hot | no core in the bench |
+| tripler_start | at most 10 ns | 7.23, 8.04, no lock, 8.39 ns | tt, ss_cold, ss_hot, ff_hot | no core in the bench |
+| offset_after_swap | at most 1 deg | 15 of 30 samples within 1 deg, worst 4.04 deg, one sample with no comparator threshold found | ss_cold, 30 samples | extracted |
+| cal_current_after_done | at most 5 uA | 3.66 uA | ff_hot | extracted |
+| calibrated_error, model_yield, model_agreement | | not built yet | | |
+| logic and flow rows | | not built yet | | |
+| amplitude_mismatch (stretch) | at most 0.35 dB | 1.48, 2.52, 18.7 (no lock), 1.14 dB | tt, ss_cold, ss_hot, ff_hot | no core in the bench |
+| coarse_states (stretch) | at most 3 deg | 66.8 deg | tt | no core in the bench |
+
+The lock and coarse benches load the paths with the cal_swap taps' schematic, not the core.
+On the schematic core the previous clean-clone run (commit bdc0cca, 2026-12-20) met decision
+at every corner with errors of 0.80, 0.32, 0.78 and 0.73 deg and offset_after_swap on all 30
+samples (worst 0.94 deg), which the extracted core does not repeat yet.
 
 The decide bench feeds the reference path through about 4 ohm of extra input routing, so
 alignment falls a few codes and a fraction away from the reference code, as it will between
@@ -58,28 +64,42 @@ upper code and then at the lower one, and measures both codes with cal_en low. T
 that of the code the comparator selects, so it holds the quantization (at most half an LSB) and
 any wrong decision. Phases are read as the 49.5 GHz component over 48 output cycles.
 
-The drawn core (signoff/cal_core.toml, same run) is 138.8 by 479.5 um and ends SIGNOFF OPEN. It
-has no DRC error, matches its schematic in LVS, and the planted layout fault (one swap switch
-drawn 10 um wide instead of 12) is caught by LVS. Its row, offset after swapping on the
-extracted core alone, misses: 2.30 deg at tt, and at ss_cold the slope comes out negative, so
-the bench reports 999 (doc/failures.rst).
+The drawn core (signoff/cal_core.toml) is 89.6 by 590.4 um. It has no DRC error and matches its
+schematic in LVS. The two holds are one drawn cell placed twice, the second time mirrored, each
+with its own track driver, a 64 fF boost capacitor against the 11.9 fF of its drawn gate, and
+its control line up its own edge of the core. A vss line runs between the 0.2 V bias line and
+the swap lines. On the extracted netlist every coupling of a control line into bias, tail_gate,
+held_a or held_b equals its mirror within 0.05 fF (doc/failures.rst has the table). Magic lists
+every finger of a MOS as a device, which tripled the cost of a step, so `make extracted` joins
+the parallel fingers of each device again (lo_align/extracted.py) and every bench simulates that
+netlist, which signoff checks against the schematic as it checks Magic's.
 
-The project's own rows (signoff/lo_align_checks.toml, same run) end SIGNOFF PASS. They hold the
-trim bank at tt to an LSB of 1.60 deg of output phase at 49.5 GHz (1.2 to 1.8), a DNL of 0.079
-LSB (under 0.15) and a half-LSB element of 0.44 LSB (0.35 to 0.65), and the comparator to 0.68 ns
-for 1 mV at ss_cold (1 ns). The
-plan's block budgets are rows there too. The preamplifier's gain (24.4, 24.6 and 21.8 at tt,
-ss_cold and ff_hot), its offset (5.3 mV, 3 sigma of 30 samples), the low-pass residue (at
-most 6.2e-4 against 1e-3) and rejection (at least 62.9 dB against 50) and the holds are binding
-and met. The detector's gain (20 mV per radian at ss_cold
-against 50), the LO amplitude at its gates and channels, the swap loss, the driver's AM-to-PM at
-ff_hot and the preamplifier's bandwidth and linear range are stretch rows that miss.
+The core's own row, the offset after swapping on the extracted core alone, still misses: 1.002
+deg at tt and 1.269 deg at ss_cold (`signoff run signoff/cal_core.toml` on commit 01e0a7f). The
+holds settle in their first window and the held difference at equal phase is under 2 mV, but the
+extracted comparator decides at a held difference of about 7 mV, because its latch nodes and the
+hold outputs are not drawn as mirror pairs yet. The planted layout fault that swaps a 12 um swap
+switch for a 10 um one is caught by LVS. The second, hold B's control line routed up the wrong
+edge, cannot be caught while the row fails without it, and stands in signoff/pending.
+
+The project's own rows (signoff/lo_align_checks.toml, same CI run) end SIGNOFF PASS. They run
+the leaf blocks as schematics. They hold the trim bank at tt to an LSB of 1.60 deg of output
+phase at 49.5 GHz (1.2 to 1.8), a DNL of 0.079 LSB (under 0.15) and a half-LSB element of 0.44
+LSB (0.35 to 0.65), and the comparator to 0.68 ns for 1 mV at ss_cold (1 ns). The plan's block
+budgets are rows there too. The preamplifier's gain (23.4 to 26.8 over the corners), its signed
+input offset (-5.26 to +5.72 mV at the mean less and plus 3 sigma of 30 samples, against 6),
+the hold mismatch (-0.69 to +0.69 mV against 2), the low-pass residue (at most 8.4e-4 against
+1e-3) and rejection (at least 63.0 dB against 50) and the holds' tracking and droop are binding
+and met. The detector's gain (20 mV per radian at ss_cold against 50), the LO amplitude at its
+gates and channels, the swap loss and the preamplifier's bandwidth and linear range are stretch
+rows that miss, and the driver's AM-to-PM (0.16 deg per dB at ff_hot) now meets its 0.2.
 doc/corners.rst has the calibration blocks, the trim bank and the lock bench at crossings of the
 ranges that the locked corners leave out.
 
 The planted circuit fault of signoff/lo_align.toml ties the gate of the core's reference switch
-to vdd_cal, so the core keeps drawing its reference current after calibration. The idle bench
-catches it (cal_current_after_done).
+to vdd_cal in the schematic and the layout alike, so the extracted core keeps drawing its
+reference current after calibration. The idle bench catches it (cal_current_after_done): 26.4 uA
+against 5 at ff_hot in a run of the faulted copy of commit 373f3fa.
 
 ## Commands
 
@@ -95,24 +115,28 @@ project's own rows and the drawn core and the rest for the specification's:
     make test
 
 The bench times of each configuration are printed at the end, and .ci/run prints the whole
-time. The table below is from the clean-clone run of commit bdc0cca, which took 63 minutes on 8
-cores with nothing else running and 319 CPU minutes in its benches:
+time. The table below is from the clean-clone run of commit a18601c, which took 85 minutes on 8
+cores with nothing else running, over the 80 that the project aims at and far over the
+specification's aim of 30, and 377 CPU minutes in the benches that finished:
 
 | bench | runs | CPU minutes | longest run, minutes |
 |---|---|---|---|
-| align | 1 | 42.4 | 42.4 |
-| decide | 4 | 80.3 | 23.1 |
-| offset | 30 | 74.4 | 3.5 |
-| lock | 4 | 59.5 | 29.4 |
-| coarse | 1 | 5.0 | 5.0 |
-| idle | 1 | 1.6 | 1.6 |
-| offset on the extracted core (cal_core) | 2 | 21.4 | 13.0 |
-| trim (lo_align_checks) | 1 | 10.1 | 10.1 |
-| other block benches (lo_align_checks) | 43 | 23.9 | 3.2 |
+| align | 1 | 57.2 | 57.2 |
+| decide | 4 | 120, of which nothing usable | 40 (limit), three runs |
+| offset | 30 | 197.9 | 9.0 |
+| lock | 4 | 41.1 | 19.7 |
+| coarse | 1 | 3.5 | 3.5 |
+| idle | 1 | 1.4 | 1.4 |
+| offset on the extracted core (cal_core) | 2 | 16.5 | 11.0 |
+| trim (lo_align_checks) | 1 | 16.3 | 16.3 |
+| other block benches (lo_align_checks) | 43 | 43.3 | 3.2 |
 
-align is the longest run. decide took 23 minutes at ss_cold, 20 at tt and ff_hot and 16 at
-ss_hot, so the 20-minute budget a corner is missed at ss_cold. The lock bench at ss_hot, where
-no band code locks, searches every neighbouring code and takes 29 minutes.
+The decide corners at tt, ss_hot and ff_hot were stopped at their 40-minute limit, and the one
+at ss_cold failed in its first seconds, so the table books decide at its limit. It runs at the
+configuration's reltol of 1e-4 because 1e-3 moved its bracket by a code on the extracted core,
+and at that tolerance a corner is estimated at about an hour. An offset sample costs 6 to 9
+minutes against the 4 planned, most of it in a 53 ns LO run. The cal_core run also holds the
+planted faults' reruns (about 13 more minutes).
 
 `signoff` is a tool that the project needs. It is installed on the development machines and
 is not part of this repository. Only a run whose last line reads SIGNOFF PASS is signed off.
@@ -120,7 +144,8 @@ SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Other targets: `make ctrl` builds the controller's co-simulation library with Verilator,
 `make layout` draws the calibration core into build/gds/cal_core.gds with the kit's Python
-($PYTHON_EXE, which has the klayout module),
+($PYTHON_EXE, which has the klayout module), `make extracted` extracts it and joins the parallel
+fingers into build/extracted/cal_core_joined.spice, which every bench simulates,
 `make long` runs the full search at every corner (about 40 minutes a corner, none recorded
 yet, so the item long_runs stands in signoff/pending), and `make crossings` runs each block's
 shortest bench at the crossed corners of doc/corners.rst.
@@ -167,7 +192,7 @@ only leakage from vdd_cal, and coarse[3:0] steers the held trim.
 | cells/ | one SPICE subcircuit a block; lo_path, cal_core and lo_align are the parents |
 | rtl/ | the controller in SystemVerilog and its Verilator co-simulation wrapper |
 | benches/ | ngspice decks of the benches that signoff runs |
-| lo_align/ | Python measurement code for the benches |
+| lo_align/ | Python measurement code for the benches, and the joining of the extracted core's fingers |
 | models/ | the lumped tank and peaking coil (the PDK has no inductor model) |
 | layout/ | the klayout.db script that draws the calibration core, and the one that renders doc/cal_core_layout.png |
 | signoff/ | sign-off configuration, the locked limits (a copy) and the pending list |

@@ -34,10 +34,10 @@ xload_str lo_str_p lo_str_n mixer_load
 xen enable pin_source t_rise=1n level={vdd_dig}
 xrst reset_n pin_source t_rise=2n level={vdd_dig}
 
-* reference trim 21 (10101) so that the search alternates keep and clear
-xr0 r0 tie_source level={vdd_dig}
+* reference trim 16 (10000), the application's tie
+xr0 r0 tie_source level=0
 xr1 r1 tie_source level=0
-xr2 r2 tie_source level={vdd_dig}
+xr2 r2 tie_source level=0
 xr3 r3 tie_source level=0
 xr4 r4 tie_source level={vdd_dig}
 

@@ -15,13 +15,13 @@ rclk clk_src clk 50
 
 * Reset and enable, switched midway between rising clock edges
 * Run A: reset released at 6 ns, again mid-search at 60 ns and released at 64 ns.
-* Run B: enable low at 172 ns, high at 180 ns, low mid-search at 220 ns and high at 228 ns.
-* Reset once more at 336 ns, after done.
+* Run B: enable low at 188 ns, high at 196 ns, low mid-search at 236 ns and high at 244 ns.
+* Reset once more at 368 ns, after done.
 vreset reset_src 0 pwl(0 0 5.975n 0 6.025n {vdd_dig} 59.975n {vdd_dig} 60.025n 0 63.975n 0
-+ 64.025n {vdd_dig} 335.975n {vdd_dig} 336.025n 0)
++ 64.025n {vdd_dig} 367.975n {vdd_dig} 368.025n 0)
 rreset reset_src reset_n 50
-venable enable_src 0 pwl(0 {vdd_dig} 171.975n {vdd_dig} 172.025n 0 179.975n 0 180.025n {vdd_dig}
-+ 219.975n {vdd_dig} 220.025n 0 227.975n 0 228.025n {vdd_dig})
+venable enable_src 0 pwl(0 {vdd_dig} 187.975n {vdd_dig} 188.025n 0 195.975n 0 196.025n {vdd_dig}
++ 235.975n {vdd_dig} 236.025n 0 243.975n 0 244.025n {vdd_dig})
 renable enable_src enable 50
 
 * Coarse state 11
@@ -35,7 +35,7 @@ rcoarse3 coarse_one coarse3 50
 * dec is high while the trial code is at or below the target (21 in run A, 10 in run B). The code
 * is read from the trim pins through a smooth threshold, so the source stays continuous and the
 * search must end exactly on the target.
-vtarget target 0 pwl(0 21 171.975n 21 172.025n 10)
+vtarget target 0 pwl(0 21 187.975n 21 188.025n 10)
 bcode code 0 v=16/(1+exp(-40*(v(trim4)-vhalf))) + 8/(1+exp(-40*(v(trim3)-vhalf)))
 + + 4/(1+exp(-40*(v(trim2)-vhalf))) + 2/(1+exp(-40*(v(trim1)-vhalf))) + 1/(1+exp(-40*(v(trim0)-vhalf)))
 bdec dec_src 0 v=vdd_dig/(1+exp(20*(v(code)-v(target)-0.5)))
@@ -61,7 +61,7 @@ cdone done 0 20f
 .control
 save vdd_dig clk reset_n enable dec swap hold_a hold_b strobe cal_en done trim0 trim1 trim2 trim3 trim4
 + ce0 ce1 ce2 ce3
-tran 50p 342n
+tran 50p 374n
 
 * Measures write to /dev/null, because signoff would read their printout as figures
 let vh = v(vdd_dig)[0]/2
@@ -73,18 +73,18 @@ let done_a = -1
 let done_b = -1
 meas tran done_a when v(done)=vh rise=1 > /dev/null
 meas tran done_b when v(done)=vh rise=2 > /dev/null
-if done_a lt 160e-9 or done_a gt 172e-9
-  echo "error: run A, done did not rise between 160 and 172 ns"
+if done_a lt 172e-9 or done_a gt 186e-9
+  echo "error: run A, done did not rise between 172 and 186 ns"
   let failures = failures + 1
 end
-if done_b lt 320e-9 or done_b gt 336e-9
-  echo "error: run B, done did not rise between 320 and 336 ns"
+if done_b lt 352e-9 or done_b gt 366e-9
+  echo "error: run B, done did not rise between 352 and 366 ns"
   let failures = failures + 1
 end
 
 * Clocks from the last release to done
 let clocks_a = floor((done_a - 64e-9)/period + 0.5)
-let clocks_b = floor((done_b - 228e-9)/period + 0.5)
+let clocks_b = floor((done_b - 244e-9)/period + 0.5)
 if clocks_a ne clocks_b
   echo "error: the runs took different numbers of clocks to done"
   let failures = failures + 1
@@ -130,7 +130,7 @@ end
 
 * After done: no swap, hold, strobe or cal_en, and coarse_eff at 11
 let quiet_from = done_a + 1e-9
-let quiet_to = 171e-9
+let quiet_to = 187e-9
 let upper_hold = (v(hold_a) + v(hold_b) + abs(v(hold_a) - v(hold_b)))/2
 let upper_clock = (v(swap) + v(strobe) + abs(v(swap) - v(strobe)))/2
 let upper_pair = (upper_hold + upper_clock + abs(upper_hold - upper_clock))/2
@@ -156,8 +156,8 @@ end
 let powered = (v(done) + v(cal_en) + abs(v(done) - v(cal_en)))/2
 let disabled_peak = -1
 let reset_peak = -1
-meas tran disabled_peak max powered from=178n to=180n > /dev/null
-meas tran reset_peak max v(done) from=338n to=342n > /dev/null
+meas tran disabled_peak max powered from=194n to=196n > /dev/null
+meas tran reset_peak max v(done) from=370n to=374n > /dev/null
 if disabled_peak lt 0 or disabled_peak gt vh
   echo "error: done or cal_en high while enable is low"
   let failures = failures + 1

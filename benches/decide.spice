@@ -71,8 +71,8 @@ xt4 t4 vdd_dig vss trim_drive k=4
 
 * calibration sequence, two bits from 8 ns, through kit inverters like the controller's
 vswap swap_in 0 pwl(0 {vdd_dig} 16n {vdd_dig} 16.05n 0 26n 0 26.05n {vdd_dig} 34n {vdd_dig} 34.05n 0 44n 0 44.05n {vdd_dig})
-vhold_a hold_a_in 0 pwl(0 {vdd_dig} 12n {vdd_dig} 12.05n 0 16n 0 16.05n {vdd_dig} 30n {vdd_dig} 30.05n 0 34n 0 34.05n {vdd_dig})
-vhold_b hold_b_in 0 pwl(0 {vdd_dig} 20n {vdd_dig} 20.05n 0 24n 0 24.05n {vdd_dig} 38n {vdd_dig} 38.05n 0 42n 0 42.05n {vdd_dig})
+vhold_a hold_a_in 0 pwl(0 {vdd_dig} 10n {vdd_dig} 10.05n 0 16n 0 16.05n {vdd_dig} 28n {vdd_dig} 28.05n 0 34n 0 34.05n {vdd_dig})
+vhold_b hold_b_in 0 pwl(0 {vdd_dig} 18n {vdd_dig} 18.05n 0 24n 0 24.05n {vdd_dig} 36n {vdd_dig} 36.05n 0 42n 0 42.05n {vdd_dig})
 vstrobe strobe_in 0 pwl(0 {vdd_dig} 24n {vdd_dig} 24.05n 0 26n 0 26.05n {vdd_dig} 42n {vdd_dig} 42.05n 0 44n 0 44.05n {vdd_dig})
 vcal_en cal_en_in 0 pwl(0 0 {cal_off} 0 {cal_off+50p} {vdd_dig})
 xswap swap swap_in vdd_dig vss sg13g2_inv_4

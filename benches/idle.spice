@@ -28,7 +28,7 @@ xlo_str_n str_n tie_source level={vdd-0.3}
 
 .control
 save v(done) i(vvdd_cal) i(vvdd) v(cal_en)
-tran 10p 130n 0 10p
+tran 10p 140n 0 10p
 
 * measures print to /dev/null, because signoff reads name = value lines as figures
 let done_at = -1
@@ -38,10 +38,10 @@ let i_vdd_on = 1
 let i_vdd_off = -1
 meas tran done_at when v(done)=0.5 rise=1 > /dev/null
 meas tran cal_off when v(cal_en)=0.5 fall=1 > /dev/null
-meas tran i_cal avg i(vvdd_cal) from=115n to=130n > /dev/null
+meas tran i_cal avg i(vvdd_cal) from=125n to=140n > /dev/null
 meas tran i_vdd_on avg i(vvdd) from=60n to=90n > /dev/null
-meas tran i_vdd_off avg i(vvdd) from=115n to=130n > /dev/null
-if done_at gt 0 and done_at lt 114e-9 and cal_off gt 0 and cal_off lt 114e-9
+meas tran i_vdd_off avg i(vvdd) from=125n to=140n > /dev/null
+if done_at gt 0 and done_at lt 124e-9 and cal_off gt 0 and cal_off lt 124e-9
   let cal_ua = abs(i_cal) * 1e6
   let done_ns = done_at * 1e9
   echo "cal_ua = $&cal_ua"

@@ -10,10 +10,10 @@ rref_n lo_dc ref_n 75
 rstr_p lo_dc str_p 75
 rstr_n lo_dc str_n 75
 
-* bias block stand-in, still sinking 20 uA from ical
-iref vdd_bias sink_gate 20u
-xsink_diode sink_gate sink_gate 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xsink ical sink_gate 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* bias block stand-in, still sinking 80 uA from ical
+iref vdd_bias sink_gate 80u
+xsink_diode sink_gate sink_gate 0 0 sg13_lv_nmos w=16u l=1u ng=4 as=3.4p ad=2.72p ps=24.72u pd=18.72u
+xsink ical sink_gate 0 0 sg13_lv_nmos w=16u l=1u ng=4 as=3.4p ad=2.72p ps=24.72u pd=18.72u
 
 vcal_en cal_en 0 pulse(0 {vdd_dig} 0.1n 50p 50p 10n 1u)
 vswap swap 0 0

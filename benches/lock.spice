@@ -10,7 +10,7 @@
 vdd vdd 0 {vdd}
 xiref ibias vdd bias_source
 * the calibration sink into a tap-bias-like load
-rcal vdd ical 10k
+rcal vdd ical 2.5k
 xbias ibias bias_ps bias_tri bias_buf ical vdd 0 bias
 
 * LO source, 50 ohm per side, 0.6 V p-p open circuit with 15 ps edges

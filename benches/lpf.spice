@@ -5,7 +5,7 @@ Low-pass settling and rejection of twice the LO frequency
 * the preamplifier's output at zero input. Four 10 ns windows follow, each opened by a 1 ns equalizer
 * pulse as a swap edge gives it. The channel phase is 180 degrees in the first window, 0 in the second,
 * and 180 again in the third and fourth, so the third window follows a flip and the fourth does not.
-* Hold A reads windows 3 and 4 in their clocks 3 and 4. The difference of the two readings is what a
+* Hold A reads windows 3 and 4 in their clocks 2 to 4, as the controller holds. The difference of the two readings is what a
 * window keeps of the one before, free of pedestal mismatch. Hold A also tracks window 1 from its
 * start, which charges it to the level it will read, as the previous bit leaves it in the core. Starting
 * from the operating point instead, its kick on the preamplifier had not settled 4 ns later and looked
@@ -43,8 +43,8 @@ xdut if_p if_n out_p out_n equalize 0 cal_lpf
 xpreamp out_n out_p amplified tail_gate vdd_cal 0 cal_preamp
 
 vtrack_a track_a 0 pwl(0 {vdd} 4n {vdd} 4.05n 0 12n 0 12.05n {vdd}
-+ 28n {vdd} 28.05n 0 32n 0 32.05n {vdd}
-+ 38n {vdd} 38.05n 0 42n 0 42.05n {vdd})
++ 26n {vdd} 26.05n 0 32n 0 32.05n {vdd}
++ 36n {vdd} 36.05n 0 42n 0 42.05n {vdd})
 vtrack_b track_b 0 {vdd}
 xhold_a amplified track_a track_a held_a vdd_cal 0 cal_hold
 xhold_b amplified track_b track_b held_b vdd_cal 0 cal_hold

@@ -32,24 +32,24 @@ xload_ref ref_p ref_n mixer_load
 xload_str str_p str_n mixer_load
 
 * bias block stand-in
-* nMOS mirror sinking 20 uA from ical. In the threshold runs the current steps after hold A opens and
+* nMOS mirror sinking 80 uA from ical. In the threshold runs the current steps after hold A opens and
 * returns after the strobe, by an amount that grows from bit to bit, so hold B ends each bit at a level
 * that differs from hold A's by a growing amount.
 .param sweep_on={mode == 2 ? 1 : 0}
 vwindow window 0 pulse(0 1 {4*clock+0.5n} 0.5n 0.5n {5*clock+0.5n} {bit})
 vsweep sweep 0 pwl(0 0 {8*clock} 0 {8*clock+(sweep_bits-1)*bit} 1)
-bref vdd_bias sink_gate i = 20u*(1 + sweep_on*v(window)*(sweep_center + sweep_span*(2*v(sweep) - 1)))
-xsink_diode sink_gate sink_gate 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xsink ical sink_gate 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+bref vdd_bias sink_gate i = 80u*(1 + sweep_on*v(window)*(sweep_center + sweep_span*(2*v(sweep) - 1)))
+xsink_diode sink_gate sink_gate 0 0 sg13_lv_nmos w=16u l=1u ng=4 as=3.4p ad=2.72p ps=24.72u pd=18.72u
+xsink ical sink_gate 0 0 sg13_lv_nmos w=16u l=1u ng=4 as=3.4p ad=2.72p ps=24.72u pd=18.72u
 
 * controller stand-ins
-* Each 9-clock bit as the controller runs it: swap high in clocks 5 to 9, hold A tracks in clocks 3
-* and 4, hold B in 7 and 8, and the strobe rises as hold B opens. The sources carry the inverse of
+* Each 9-clock bit as the controller runs it: swap high in clocks 5 to 9, hold A tracks in clocks 2
+* to 4, hold B in 6 to 8, and the strobe rises as hold B opens. The sources carry the inverse of
 * each pin into kit inverters on vdd_dig. cal_en is high from the operating point on.
 vcal_en_in cal_en_in 0 0
 vswap_in swap_in 0 pulse({vdd_dig} 0 {4*clock} {edge} {edge} {5*clock-edge} {bit})
-vhold_a_in hold_a_in 0 pulse({vdd_dig} 0 {2*clock} {edge} {edge} {2*clock-edge} {bit})
-vhold_b_in hold_b_in 0 pulse({vdd_dig} 0 {6*clock} {edge} {edge} {2*clock-edge} {bit})
+vhold_a_in hold_a_in 0 pulse({vdd_dig} 0 {clock} {edge} {edge} {3*clock-edge} {bit})
+vhold_b_in hold_b_in 0 pulse({vdd_dig} 0 {5*clock} {edge} {edge} {3*clock-edge} {bit})
 vstrobe_in strobe_in 0 pulse({vdd_dig} 0 {8*clock} {edge} {edge} {clock-edge} {bit})
 xcal_en_drive cal_en cal_en_in vdd_dig 0 sg13g2_inv_1
 xswap_drive swap swap_in vdd_dig 0 sg13g2_inv_1

@@ -15,8 +15,8 @@ xmgl gdiode gdiode vss vss sg13_lv_nmos w=16u l=0.26u ng=8 as=2.72p ad=2.72p ps=
 xrg gdiode bias_ps vss rppd w=4u l=0.5u
 xcps bias_ps vss cap_cmim w=40u l=40u
 
-* calibration sink, 20 uA
-xmcal ical ibias vss vss sg13_lv_nmos w=0.8u l=0.26u ng=1 as=0.27p ad=0.27p ps=2.3u pd=2.3u
+* calibration sink, 80 uA
+xmcal ical ibias vss vss sg13_lv_nmos w=3.2u l=0.26u ng=4 as=0.68p ad=0.54p ps=5.52u pd=4.16u
 
 * tripler replica
 * base level of the tripler pairs: 200 uA into an npn13G2 over a resistor and an on switch,

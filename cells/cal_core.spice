@@ -68,24 +68,29 @@ xnand_eval_pb eval_b en vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p 
 
 * reference current
 * The diode reaches ical through an nMOS switch, and a pull-up parks the mirror gates at vdd_cal while cal_en is low.
-* The mirror uses L = 0.13u to keep the gate line near 0.2 pF, which the 20 uA diode slews in a few ns after cal_en rises.
-xdiode tail_gate tail_gate vdd_cal vdd_cal sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 8u: under 0.1 V drop at 20 uA with its gate at vdd_cal at ss_cold
-xconnect tail_gate en ical vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* Every 2u of mirror is a 20 uA unit. The diode takes four units (80 uA), so the 0.4 pF gate line comes down
+* within about 5 ns of cal_en at ss_cold; with one unit it took 16 ns, and the first bit was held on a core
+* still powering up.
+xdiode tail_gate tail_gate vdd_cal vdd_cal sg13_lv_pmos w=8u l=0.13u ng=4 as=1.7p ad=1.36p ps=12.04u pd=9.36u
+* 32u: under 0.1 V drop at 80 uA with its gate at vdd_cal at ss_cold
+xconnect tail_gate en ical vss sg13_lv_nmos w=32u l=0.13u ng=4 as=6.8p ad=5.44p ps=42.04u pd=33.36u
 * 1u is enough to hold the parked line against leakage
 xpark tail_gate en vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * 0.2 V bias of the taps, swap and detector channels
-* three 20 uA units plus the replica's 20 uA into 2.6 kOhm, 0.25 V at tt since the short mirror runs above
-* ratio. The whole chain down to the preamplifier gates charges from this node at start-up, so it gets
-* 80 uA to settle within the 4 clocks before bit 1.
-xbias_source bias tail_gate vdd_cal vdd_cal sg13_lv_pmos w=6u l=0.13u ng=3 as=1.36p ad=1.36p ps=10u pd=10u
-xbias_load bias vss vss rppd w=1u l=9.7u
+* Four units plus the replicas' four into 1.3 kOhm, 0.22 V at tt since the short mirror runs above ratio. The
+* detector, the low-pass and the preamplifier inputs all charge from this node, so it gets 160 uA and a low
+* resistance, which settle it within about 11 ns of cal_en at ss_cold.
+xbias_source bias tail_gate vdd_cal vdd_cal sg13_lv_pmos w=8u l=0.13u ng=4 as=1.7p ad=1.36p ps=12.04u pd=9.36u
+xbias_load bias vss vss rppd w=2u l=9.7u
 * 96 fF against switching kicks from the swap
 xbias_decap bias vss cap_cmim w=8u l=8u
 
-* detector gate bias, one unit into the replica in cal_pd
-xgate_source gate_bias tail_gate vdd_cal vdd_cal sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* detector gate bias
+* Four units into the replica in cal_pd (20u) and this one beside it (60u), both at the 1 uA/um of cal_pd. One
+* unit charged the gate arms in 10 ns.
+xgate_source gate_bias tail_gate vdd_cal vdd_cal sg13_lv_pmos w=8u l=0.13u ng=4 as=1.7p ad=1.36p ps=12.04u pd=9.36u
+xgate_replica gate_bias gate_bias bias vss sg13_lv_nmos w=60u l=0.13u ng=12 as=7.65p ad=7.14p ps=68.8u pd=63.6u
 * Only common mode reaches this node, since the gate arms of the two sides meet here in antiphase.
 xgate_decap gate_bias vss cap_cmim w=4u l=4u
 

@@ -126,9 +126,11 @@ that now covers it. A second review of the plan added S1 and S2.
        comparator stuck at clear would still pass every transistor run.
      - blocks a row
      - The reference trim is a static input (ref_trim[4:0]) that the benches set:
-       21 in align and 10 in decide, so decisions alternate. decide detects the
-       upper code first.
-     - align (ref_trim 10101); decide (ref_trim 01010); search_alternates in
+       10 in decide, so decisions alternate, and the application's 16 in align,
+       whose extracted core and half-LSB element put alignment near code 17, so a
+       stuck comparator ends 15 or more codes away. decide detects the upper code
+       first.
+     - align (ref_trim 10000); decide (ref_trim 01010); search_alternates in
        lo_align_checks (ctrl bench, targets 21 and 10)
    * - S2
      - Bias branches that serve only calibration (the preamplifier's pMOS mirror
@@ -470,3 +472,9 @@ covered get figures once the redrawn core has run.
        (lo_align/extracted.py), which took the idle bench from 7.1 to 2.4 CPU
        minutes; an offset sample still costs about 6 and a decide corner more than
        its 40-minute limit
+   * - R39
+     - At the application's ref_trim the MSB was held 12 to 24 ns after cal_en,
+       while the core powered up.
+     - blocks a row
+     - Faster core bias and a settling bit without a strobe.
+     - startup bench (cal_core.toml); align

@@ -435,6 +435,52 @@ Preamplifier offset judged about the mean
    parallel fingers are joined would lose it, so it was not kept. The 4 mV that
    the plan's budget for the detector drive asks for is still open.
 
+First bit decided on a core still powering up
+   With ref_trim tied to 10000, as the application ties it, the full search at tt
+   cleared the MSB and ended on code 15, 2.67 degrees after done (align bench, the
+   core extracted, commit 456a146): inside the row's 3 degrees, but one bit wrong.
+   The controller gave 4 clocks after cal_en before the first bit. The 20 uA
+   reference pulled the 0.4 pF mirror gate line down in about 12 ns at tt and 16 ns
+   at ss_cold, the detector's gate bias then charged from one 20 uA unit for another
+   10 ns, and the preamplifier's output followed. In a start-up bench (the core
+   extracted, bias block and controller, the steered path 3 degrees ahead at 0.3 V
+   p-p of LO) the first bit held a difference of -156 mV against +25 mV settled at
+   tt, and -74 against +26 mV at ss_cold.
+
+   Tried in that bench, the first bit's difference less the third's:
+
+   ==============================================================  ==========  ==========
+   change                                                          tt (mV)     ss_cold
+   ==============================================================  ==========  ==========
+   reference and gate bias at 80 uA, the bias line fed through     +1.4        -83
+   the replica alone, 4 settling clocks
+   the same with 8 or 10 settling clocks                           -1.4, -1.5  -3.8, -3.0
+   bias line with its own 80 uA into 1.3 kOhm, 6 settling clocks               -6.1
+   and the preamplifier's sink replica a fifth of the pair         -2.4        +0.3
+   ==============================================================  ==========  ==========
+
+   The larger replica also raised the preamplifier's input capacitance, and the
+   low-pass residue at ss_cold rose to 1.04e-3 (1.08e-3 with longer hold windows)
+   against 1e-3, so it was not kept. At tt the first bit stayed 1 to 3 mV off
+   however long the settling, also with 3-clock hold windows and with hold A
+   tracking from cal_en on. It was the only bit without a bit before it: its holds
+   started from their power-up levels, and no swap edge had kicked the bias lines,
+   whose recovery every later bit carries into its holds. In the clock before hold
+   A, the preamplifier output of the first bit stood 12 to 23 mV below that of the
+   second.
+
+   The fix has three parts. The reference and the detector's gate bias run at 80
+   uA (a 60u replica beside the 20u one in cal_pd), and the bias line gets 160 uA
+   into 1.3 kOhm, which bring the core up in about 20 ns at ss_cold. The settling
+   clocks run a whole bit without a strobe (9 clocks, so done comes 57 clocks after
+   reset release instead of 52), so the first bit finds the holds and bias lines as
+   every later bit does. Each hold tracks for the last 3 clocks of its half
+   instead of 2. In the start-up bench the first bit is now within 0.39, 0.12 and
+   0.42 mV of the third at tt, ss_cold and ff_hot (0.043, 0.012 and 0.079 degree),
+   and the full search at ref_trim 10000 keeps the MSB and ends on code 17, 0.48
+   degree after done at tt (both on the tree of this fix, before its commit). The
+   low-pass residue with the longer windows is 8.9e-4 at ss_cold against 8.4e-4.
+
 Calibration core layout
 -----------------------
 

@@ -54,13 +54,14 @@ DEVICES = {
     'xnand_eval_nb':              ('nmos', ('1u', '0.13u', 1), 'nand_eval_mid en vss'),
     'xnand_eval_pa':              ('pmos', ('1u', '0.13u', 1), 'eval_b strobe_late vdd_cal'),
     'xnand_eval_pb':              ('pmos', ('1u', '0.13u', 1), 'eval_b en vdd_cal'),
-    'xdiode':                     ('pmos', ('2u', '0.13u', 1), 'tail_gate tail_gate vdd_cal'),
-    'xconnect':                   ('nmos', ('8u', '0.13u', 1), 'tail_gate en ical'),
+    'xdiode':                     ('pmos', ('8u', '0.13u', 4), 'tail_gate tail_gate vdd_cal'),
+    'xconnect':                   ('nmos', ('32u', '0.13u', 4), 'tail_gate en ical'),
     'xpark':                      ('pmos', ('1u', '0.13u', 1), 'tail_gate en vdd_cal'),
-    'xbias_source':               ('pmos', ('6u', '0.13u', 3), 'bias tail_gate vdd_cal'),
-    'xbias_load':                 ('rppd', ('1u', '9.7u'), 'bias vss'),
+    'xbias_source':               ('pmos', ('8u', '0.13u', 4), 'bias tail_gate vdd_cal'),
+    'xbias_load':                 ('rppd', ('2u', '9.7u'), 'bias vss'),
     'xbias_decap':                ('cmim', ('8u', '8u'), 'bias vss'),
-    'xgate_source':               ('pmos', ('2u', '0.13u', 1), 'gate_bias tail_gate vdd_cal'),
+    'xgate_source':               ('pmos', ('8u', '0.13u', 4), 'gate_bias tail_gate vdd_cal'),
+    'xgate_replica':              ('nmos', ('60u', '0.13u', 12), 'gate_bias gate_bias bias'),
     'xgate_decap':                ('cmim', ('4u', '4u'), 'gate_bias vss'),
     'xswap.xtap_rp':              ('cmim', ('6.5u', '6.5u'), 'ref_p xswap.tap_rp'),
     'xswap.xtap_rn':              ('cmim', ('6.5u', '6.5u'), 'ref_n xswap.tap_rn'),
@@ -226,7 +227,7 @@ ROWS = [
     'ntap:vdd_cal xdelay_1p xdelay_2p '
     'xdelay_3p xdelay_4p xnand_eval_pa xnand_eval_pb xdiode xpark xbias_source xgate_source ntap:vdd_cal',
     'ptap xdelay_1n xdelay_2n '
-    'xdelay_3n xdelay_4n xnand_eval_na xnand_eval_nb xconnect ptap',
+    'xdelay_3n xdelay_4n xnand_eval_na xnand_eval_nb xconnect xgate_replica ptap',
 ]
 
 # Hold A with its track drive, bottom-up. The boost capacitor sits beside the pMOS that share its well.

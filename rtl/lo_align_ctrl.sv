@@ -1,10 +1,11 @@
 // SAR controller for the steered LO path's trim. A rising edge of enable, or reset release with
-// enable high, raises cal_en, parks coarse_eff at 0 and, after 4 clocks of settling, resolves
-// trim[4:0] from the MSB in 9 clocks a bit: hold A with swap low, hold B with swap high, then a
-// strobe whose dec keeps (1) or clears (0) the bit. done rises 49 clocks after the start, the trim
-// is then held until reset and coarse_eff follows coarse. Enable low aborts a search and clears
-// cal_en, done and trim (trim reads 0) until enable rises again, and reset_n, enable and coarse
-// pass through two-flop synchronisers because the bench drives them asynchronously.
+// enable high, raises cal_en, parks coarse_eff at 0 and runs one bit without a strobe while the
+// calibration core powers up. It then resolves trim[4:0] from the MSB in 9 clocks a bit: hold A
+// with swap low, hold B with swap high, then a strobe whose dec keeps (1) or clears (0) the bit.
+// done rises 54 clocks after the start, the trim is then held until reset and coarse_eff follows
+// coarse. Enable low aborts a search and clears cal_en, done and trim (trim reads 0) until enable
+// rises again, and reset_n, enable and coarse pass through two-flop synchronisers because the
+// bench drives them asynchronously.
 module lo_align_ctrl (
     input  logic       clk,
     input  logic       reset_n,
@@ -21,7 +22,7 @@ module lo_align_ctrl (
     output logic [3:0] coarse_eff
 );
 
-    localparam int SettleClocks = 4;
+    localparam int SettleClocks = 9;
     localparam int BitClocks = 9;
 
     typedef enum logic [1:0] {
@@ -124,6 +125,13 @@ module lo_align_ctrl (
             coarse_last <= coarse_sync;
         end
 
+    // The settling clocks run a bit of their own, without a strobe. The core's bias lines and
+    // preamplifier need about 20 ns from cal_en at ss_cold, and the first bit must find the holds and
+    // the swap network's kicks on the bias lines as every later bit does.
+    logic calibrating;
+
+    assign calibrating = state_next == Settle || state_next == Search;
+
     // Registered outputs
     // Every output comes straight from a flop, so the trim bank and the holds never see a
     // decoding glitch between clock edges.
@@ -138,11 +146,13 @@ module lo_align_ctrl (
             trim       <= '0;
             coarse_eff <= '0;
         end else begin
-            swap   <= state_next == Search && count_next >= 4'd4;
-            hold_a <= state_next == Search && (count_next == 4'd2 || count_next == 4'd3);
-            hold_b <= state_next == Search && (count_next == 4'd6 || count_next == 4'd7);
+            swap   <= calibrating && count_next >= 4'd4;
+            // Each hold tracks for the last 3 clocks of its half, once the equalizing pulse after the
+            // swap edge is over.
+            hold_a <= calibrating && count_next >= 4'd1 && count_next <= 4'd3;
+            hold_b <= calibrating && count_next >= 4'd5 && count_next <= 4'd7;
             strobe <= state_next == Search && count_next == 4'd8;
-            cal_en <= state_next == Settle || state_next == Search;
+            cal_en <= calibrating;
             done   <= state_next == Held;
             trim   <= trim_next;
 

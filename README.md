@@ -64,7 +64,7 @@ upper code and then at the lower one, and measures both codes with cal_en low. T
 that of the code the comparator selects, so it holds the quantization (at most half an LSB) and
 any wrong decision. Phases are read as the 49.5 GHz component over 48 output cycles.
 
-The drawn core (signoff/cal_core.toml) is 89.6 by 590.4 um. It has no DRC error and matches its
+The drawn core (signoff/cal_core.toml) is 89.6 by 592.5 um. It has no DRC error and matches its
 schematic in LVS. The two holds are one drawn cell placed twice, the second time mirrored, each
 with its own track driver, a 64 fF boost capacitor against the 11.9 fF of its drawn gate, and
 its control line up its own edge of the core. A vss line runs between the 0.2 V bias line and
@@ -157,32 +157,47 @@ shortest bench at the crossed corners of doc/corners.rst.
 | lo_in_p, lo_in_n | in | sub-harmonic LO, 14.25 to 16.5 GHz, from a 50 ohm source, terminated on chip and shared by both paths |
 | lo_ref_p, lo_ref_n | out | reference LO, 42.75 to 49.5 GHz, into the mixer-switch load |
 | lo_str_p, lo_str_n | out | steered LO into an identical load |
-| coarse[3:0] | in | coarse state of the steered path, 22.5 degrees of output phase per step; ignored until done |
-| band[3:0] | in | tripler band of both paths; a change needs a new calibration |
+| coarse[3:0] | in | coarse state of the steered path, nominally 22.5 degrees of output phase per step (the coarse_states row of the results gives how far the states land from it); ignored until done |
+| band[3:0] | in | tripler band of both paths, by corner and frequency (table below); a change needs a new calibration |
 | enable | in | powers the LO paths; a rising edge starts a calibration |
 | reset_n | in | low clears done and trim; the calibration restarts when it is released with enable high |
 | clk | in | 500 MHz logic clock |
 | ibias | in | 100 uA reference current, mirrored to every tail |
-| ref_trim[4:0] | in | static trim of the reference path; tie to 10000 in the application. Benches set other codes to place alignment away from 16 |
+| ref_trim[4:0] | in | static trim of the reference path; tie to 10000 in the application, as the align bench does. Other benches set other codes |
 | done | out | high once the trim is held |
 | trim[4:0] | out | held trim code |
 | vdd, vdd_cal, vdd_dig, vss | supply | LO paths, calibration blocks, controller; 1.08 to 1.32 V each |
+
+The band code depends on the corner, and a neighbouring code may not hold lock at every coarse
+state. The lock bench locked both paths at coarse 0 and 15 on these codes (`signoff sim
+signoff/lo_align.toml lock` on commit 456a146, LO paths as schematics):
+
+| corner | 42.75 GHz | 49.5 GHz |
+|---|---|---|
+| tt | 12 | 3 |
+| ss_cold | 8 | 1 |
+| ss_hot | none locks | none locks |
+| ff_hot | 15 | 5 |
 
 ## Calibration sequence
 
 After enable rises (or reset_n is released with enable high) the controller parks the steered
 path at coarse state 0 and raises cal_en, which powers the calibration blocks and switches a
 half-LSB element into the reference path, so the search ends on the code nearest alignment.
-The synchronisers and the start edge take 3 clocks, then 4 clocks are given to lock and
-settling, and each of the 5 bits takes 9 clocks:
+The synchronisers and the start edge take 3 clocks. Each of the 5 bits then takes 9 clocks:
 
 | clocks | swap | action |
 |---|---|---|
-| 1 to 4 | 0 (reference on the quadrature port) | hold A tracks in clocks 3 and 4 |
-| 5 to 8 | 1 (steered on the quadrature port) | hold B tracks in clocks 7 and 8 |
+| 1 to 4 | 0 (reference on the quadrature port) | hold A tracks in clocks 2 to 4 |
+| 5 to 8 | 1 (steered on the quadrature port) | hold B tracks in clocks 6 to 8 |
 | 9 | 1 | the comparator is strobed; dec high keeps the bit |
 
-done rises 52 clocks (104 ns) after the start. cal_en then falls, the calibration core draws
+The bits are preceded by one more bit without a strobe, while the triplers lock and the
+calibration core powers up (its bias lines and preamplifier take about 20 ns from cal_en at
+ss_cold). The first bit then finds the holds and the bias lines as every later bit does: a
+first bit held straight after power-up read up to 3 mV off at tt, since its holds started
+from their power-up levels and no swap edge had come before it. done rises 57 clocks (114 ns)
+after the start. cal_en then falls, the calibration core draws
 only leakage from vdd_cal, and coarse[3:0] steers the held trim.
 
 ## Layout of the repository

@@ -478,7 +478,7 @@ First bit decided on a core still powering up
    instead of 2. In the start-up bench the first bit is now within 0.39, 0.12 and
    0.42 mV of the third at tt, ss_cold and ff_hot (0.043, 0.012 and 0.079 degree),
    and the full search at ref_trim 10000 keeps the MSB and ends on code 17, 0.48
-   degree after done at tt (both on the tree of this fix, before its commit). The
+   degree after done at tt (runs of the tree of commit 08a1709). The
    low-pass residue with the longer windows is 8.9e-4 at ss_cold against 8.4e-4.
 
 Calibration core layout

@@ -38,7 +38,7 @@ CI prints that list.
 
 | row | limit | figure | corners | core |
 |---|---|---|---|---|
-| align_typical | at most 3 deg | 0.43 deg (search ends on code 22) | tt | extracted |
+| align_typical | at most 3 deg | 0.48 deg (ref_trim 10000, the application's tie; search ends on code 17; tt run of `make long` on commit 08a1709) | tt | extracted |
 | power | at most 80 mW | 61.9 mW | tt | extracted |
 | decision | 1 | no figure: decide passed its 40-minute limit at tt, ss_hot and ff_hot, and stopped at its initial point at ss_cold | tt, ss_cold, ss_hot, ff_hot | extracted |
 | align_every_corner | at most 3 deg | no figure, as for decision | tt, ss_cold, ss_hot, ff_hot | extracted |
@@ -96,10 +96,21 @@ rows that miss, and the driver's AM-to-PM (0.16 deg per dB at ff_hot) now meets 
 doc/corners.rst has the calibration blocks, the trim bank and the lock bench at crossings of the
 ranges that the locked corners leave out.
 
+The core is brought up before the first bit. Its reference, the detector's gate bias and the
+0.2 V bias line each draw 80 uA, and the controller runs one bit without a strobe before the
+search, so the first bit finds the core, the holds and the bias lines as every later bit does.
+The start-up bench of signoff/cal_core.toml runs the extracted core with the bias block and the
+controller from power-up, the steered path 3 degrees ahead at 0.3 V p-p of LO, and judges the
+first and second bits' held differences against the third's (first_bit_settled and
+second_bit_settled, at most 0.1 deg each). The first bit reads 0.043, 0.012 and 0.079 deg at tt,
+ss_cold and ff_hot (`signoff sim signoff/cal_core.toml startup` on commit 08a1709). Before the
+fix it held -156 mV at tt against +25 mV settled, and the full search at ref_trim 10000 cleared
+the MSB and ended on code 15 (doc/failures.rst).
+
 The planted circuit fault of signoff/lo_align.toml ties the gate of the core's reference switch
 to vdd_cal in the schematic and the layout alike, so the extracted core keeps drawing its
-reference current after calibration. The idle bench catches it (cal_current_after_done): 26.4 uA
-against 5 at ff_hot in a run of the faulted copy of commit 373f3fa.
+reference current after calibration. The idle bench catches it (cal_current_after_done): 102.1
+uA against 5 at ff_hot in a run of the faulted copy of commit 08a1709.
 
 ## Commands
 
@@ -128,6 +139,7 @@ specification's aim of 30, and 377 CPU minutes in the benches that finished:
 | coarse | 1 | 3.5 | 3.5 |
 | idle | 1 | 1.4 | 1.4 |
 | offset on the extracted core (cal_core) | 2 | 16.5 | 11.0 |
+| startup (cal_core), not in that run | 3 | about 28, on a loaded machine | 10.5 |
 | trim (lo_align_checks) | 1 | 16.3 | 16.3 |
 | other block benches (lo_align_checks) | 43 | 43.3 | 3.2 |
 
@@ -146,9 +158,26 @@ Other targets: `make ctrl` builds the controller's co-simulation library with Ve
 `make layout` draws the calibration core into build/gds/cal_core.gds with the kit's Python
 ($PYTHON_EXE, which has the klayout module), `make extracted` extracts it and joins the parallel
 fingers into build/extracted/cal_core_joined.spice, which every bench simulates,
-`make long` runs the full search at every corner (about 40 minutes a corner, none recorded
-yet, so the item long_runs stands in signoff/pending), and `make crossings` runs each block's
-shortest bench at the crossed corners of doc/corners.rst.
+`make long` runs the full search at every corner (below), and `make crossings` runs each
+block's shortest bench at the crossed corners of doc/corners.rst.
+
+## Full search at every corner
+
+The align bench at each corner (`make long`), with ref_trim tied to 10000 as in the
+application, both paths on transistors, the core extracted and the controller co-simulated.
+These runs were made on the tree of commit 08a1709 with `.option minbreak=1e-14` added to the
+deck, each alone on one thread of a loaded machine; ff_hot gave the same figures without it.
+
+| corner | band code | code held | error after done | power | wall time |
+|---|---|---|---|---|---|
+| tt | 3 | 17 | 0.48 deg | 62.3 mW | 41 min |
+| ss_cold | 1 | 17 | 0.65 deg | 41.6 mW | 46 min |
+| ss_hot | 1 | 16 | 0.37 deg | 43.1 mW | 35 min |
+| ff_hot | 5 | 17 | 0.025 deg | 85.8 mW | 42 min |
+
+The power row is judged at tt alone. At ss_hot the lock bench finds no band code on which
+both triplers lock with 0.15 V of output (tripler_lock in signoff/pending), so that corner's
+figure is not a calibration of locked paths.
 
 ## Ports
 

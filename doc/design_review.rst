@@ -138,7 +138,7 @@ that now covers it. A second review of the plan added S1 and S2.
        unseen by the 5 uA row, which measures vdd_cal.
      - eats the margin
      - Every calibration-only branch is supplied from vdd_cal inside cal_core and
-       switched off with cal_en; the bias block only sinks a 20 uA mirror current
+       switched off with cal_en; the bias block only sinks an 80 uA mirror current
        from cal_core.
      - idle bench (idle.cal_ua at ff_hot); calibration_on_vdd in lo_align_checks
 
@@ -477,4 +477,4 @@ covered get figures once the redrawn core has run.
        while the core powered up.
      - blocks a row
      - Faster core bias and a settling bit without a strobe.
-     - startup bench (cal_core.toml); align
+     - startup bench (lo_align.toml); align

@@ -481,6 +481,20 @@ First bit decided on a core still powering up
    degree after done at tt (runs of the tree of commit 08a1709). The
    low-pass residue with the longer windows is 8.9e-4 at ss_cold against 8.4e-4.
 
+First bit at ss_hot (open)
+   At ss_hot the first bit reads 0.98 mV off the third in the start-up bench, 0.21
+   degree at the 4.7 mV per degree that the least LO gives there, against 0.1. The
+   second bit is within 0.03 mV. The cause has not been looked for yet.
+
+Start-up rows in the drawn core's configuration
+   The start-up bench and its two rows first stood in signoff/cal_core.toml, and
+   that configuration failed in a clean-clone CI run of commit c46b664: a row of a
+   drawn block (kind analog) must hold with every block of its bench drawn, and
+   the bench needs the bias block and the controller's pin cells, which are
+   schematics. The bench and its rows are now in signoff/lo_align.toml, which
+   simulates the extracted core with the other blocks as schematics, at all four
+   corners.
+
 Calibration core layout
 -----------------------
 

@@ -99,11 +99,12 @@ ranges that the locked corners leave out.
 The core is brought up before the first bit. Its reference, the detector's gate bias and the
 0.2 V bias line each draw 80 uA, and the controller runs one bit without a strobe before the
 search, so the first bit finds the core, the holds and the bias lines as every later bit does.
-The start-up bench of signoff/cal_core.toml runs the extracted core with the bias block and the
+The start-up bench of signoff/lo_align.toml runs the extracted core with the bias block and the
 controller from power-up, the steered path 3 degrees ahead at 0.3 V p-p of LO, and judges the
 first and second bits' held differences against the third's (first_bit_settled and
 second_bit_settled, at most 0.1 deg each). The first bit reads 0.043, 0.012 and 0.079 deg at tt,
-ss_cold and ff_hot (`signoff sim signoff/cal_core.toml startup` on commit 08a1709). Before the
+ss_cold and ff_hot (`signoff sim signoff/cal_core.toml startup` on commit 08a1709), and misses at
+ss_hot with 0.21 deg, which stands in signoff/pending. Before the
 fix it held -156 mV at tt against +25 mV settled, and the full search at ref_trim 10000 cleared
 the MSB and ended on code 15 (doc/failures.rst).
 

@@ -823,6 +823,12 @@ decide over its time budget (open)
    runs were at reltol 1e-3. At the 1e-4 that decide now takes, the first pass alone
    took 21.8 minutes at tt, so every corner passes the bench's 40-minute limit.
 
+   In the clean-clone CI run of commit 3406cd4 decide again passed its limit at tt
+   and ss_cold. At ss_hot the second pass ended with a decision that was not a
+   settled logic level (dec read 1.08 V and then 0.74 V, 0.3 ns apart), and at
+   ff_hot the second pass stopped at 26.7 ns with "timestep too small" on the gate
+   driver's npn13G2.
+
 Bracket of the decide bench taken with cal_en low
    For a few runs on 2026-12-20 the decide bench took its bracket from phases with
    cal_en low. That leaves out the reference path's half-LSB element, which is on

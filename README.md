@@ -32,24 +32,26 @@ cancel. Only hold mismatch and comparator offset remain, divided by the preampli
 Every bench of signoff/lo_align.toml now simulates the drawn calibration core extracted (with
 the parallel fingers of each device joined, below), while the LO paths, the bias block and the
 controller's pin cells are schematics with estimated wire loads. The figures are from one run of
-`.ci/run` in a clean clone on 2026-12-21 (commit a18601c), which runs every configuration. A
+`.ci/run` in a clean clone on 2026-12-21 (commit 3406cd4), which runs every configuration. A
 figure that misses its limit stands in [signoff/pending](signoff/pending) with its reason, and
 CI prints that list.
 
 | row | limit | figure | corners | core |
 |---|---|---|---|---|
-| align_typical | at most 3 deg | 0.48 deg (ref_trim 10000, the application's tie; search ends on code 17; tt run of `make long` on commit 08a1709) | tt | extracted |
-| power | at most 80 mW | 61.9 mW | tt | extracted |
-| decision | 1 | no figure: decide passed its 40-minute limit at tt, ss_hot and ff_hot, and stopped at its initial point at ss_cold | tt, ss_cold, ss_hot, ff_hot | extracted |
+| align_typical | at most 3 deg | 0.48 deg at ref_trim 10000, the application's tie (search ends on code 17) | tt | extracted |
+| power | at most 80 mW | 62.3 mW | tt | extracted |
+| decision | 1 | no figure: decide passed its 40-minute limit at tt and ss_cold, ended on a decision that was not a settled logic level at ss_hot, and stopped with "timestep too small" at ff_hot | tt, ss_cold, ss_hot, ff_hot | extracted |
 | align_every_corner | at most 3 deg | no figure, as for decision | tt, ss_cold, ss_hot, ff_hot | extracted |
 | tripler_lock | at most 2 deg | 0.51, 1.03, no lock, 1.16 deg | tt, ss_cold, ss_hot, ff_hot | no core in the bench |
 | tripler_start | at most 10 ns | 7.23, 8.04, no lock, 8.39 ns | tt, ss_cold, ss_hot, ff_hot | no core in the bench |
-| offset_after_swap | at most 1 deg | 15 of 30 samples within 1 deg, worst 4.04 deg, one sample with no comparator threshold found | ss_cold, 30 samples | extracted |
-| cal_current_after_done | at most 5 uA | 3.66 uA | ff_hot | extracted |
+| offset_after_swap | at most 1 deg | 11 of 30 samples within 1 deg, worst 3.98 deg | ss_cold, 30 samples | extracted |
+| cal_current_after_done | at most 5 uA | 3.60 uA | ff_hot | extracted |
 | calibrated_error, model_yield, model_agreement | | not built yet | | |
 | logic and flow rows | | not built yet | | |
 | amplitude_mismatch (stretch) | at most 0.35 dB | 1.48, 2.52, 18.7 (no lock), 1.14 dB | tt, ss_cold, ss_hot, ff_hot | no core in the bench |
 | coarse_states (stretch) | at most 3 deg | 66.8 deg | tt | no core in the bench |
+| first_bit_settled (the project's own) | at most 0.1 deg | 0.043, 0.012, 0.209, 0.079 deg | tt, ss_cold, ss_hot, ff_hot | extracted |
+| second_bit_settled (the project's own) | at most 0.1 deg | at most 0.006 deg | tt, ss_cold, ss_hot, ff_hot | extracted |
 
 The lock and coarse benches load the paths with the cal_swap taps' schematic, not the core.
 On the schematic core the previous clean-clone run (commit bdc0cca, 2026-12-20) met decision
@@ -74,22 +76,22 @@ every finger of a MOS as a device, which tripled the cost of a step, so `make ex
 the parallel fingers of each device again (lo_align/extracted.py) and every bench simulates that
 netlist, which signoff checks against the schematic as it checks Magic's.
 
-The core's own row, the offset after swapping on the extracted core alone, still misses: 1.002
-deg at tt and 1.269 deg at ss_cold (`signoff run signoff/cal_core.toml` on commit 01e0a7f). The
-holds settle in their first window and the held difference at equal phase is under 2 mV, but the
-extracted comparator decides at a held difference of about 7 mV, because its latch nodes and the
-hold outputs are not drawn as mirror pairs yet. The planted layout fault that swaps a 12 um swap
-switch for a 10 um one is caught by LVS. The second, hold B's control line routed up the wrong
-edge, cannot be caught while the row fails without it, and stands in signoff/pending.
+The core's own row, the offset after swapping on the extracted core alone, still misses: 1.198
+deg at tt and 1.130 deg at ss_cold, with the comparator deciding at a held difference of 7.4
+and 6.1 mV, because its latch nodes and the hold outputs are not drawn as mirror pairs yet. The
+planted layout fault that swaps a 12 um swap switch for a 10 um one is caught by LVS. The
+second, hold B's control line routed up the wrong edge, cannot be caught while the row fails
+without it, and stands in signoff/pending.
 
 The project's own rows (signoff/lo_align_checks.toml, same CI run) end SIGNOFF PASS. They run
 the leaf blocks as schematics. They hold the trim bank at tt to an LSB of 1.60 deg of output
-phase at 49.5 GHz (1.2 to 1.8), a DNL of 0.079 LSB (under 0.15) and a half-LSB element of 0.44
-LSB (0.35 to 0.65), and the comparator to 0.68 ns for 1 mV at ss_cold (1 ns). The plan's block
-budgets are rows there too. The preamplifier's gain (23.4 to 26.8 over the corners), its signed
-input offset (-5.26 to +5.72 mV at the mean less and plus 3 sigma of 30 samples, against 6),
-the hold mismatch (-0.69 to +0.69 mV against 2), the low-pass residue (at most 8.4e-4 against
-1e-3) and rejection (at least 63.0 dB against 50) and the holds' tracking and droop are binding
+phase at 49.5 GHz (1.2 to 1.8), a DNL of 0.070 LSB (under 0.15) and a half-LSB element of 0.44
+LSB (0.35 to 0.65), the comparator to 0.68 ns for 1 mV at ss_cold (1 ns), and the controller to
+57 clocks from reset release to done. The plan's block budgets are rows there too. The
+preamplifier's gain (23.4 to 26.8 over the corners), its signed input offset (-5.26 to +5.72 mV
+at the mean less and plus 3 sigma of 30 samples, against 6), the hold mismatch (-0.69 to +0.69
+mV against 2), the low-pass residue (at most 8.9e-4 against 1e-3) and rejection (at least 63.0
+dB against 50) and the holds' tracking and droop are binding
 and met. The detector's gain (20 mV per radian at ss_cold against 50), the LO amplitude at its
 gates and channels, the swap loss and the preamplifier's bandwidth and linear range are stretch
 rows that miss, and the driver's AM-to-PM (0.16 deg per dB at ff_hot) now meets its 0.2.
@@ -102,11 +104,8 @@ search, so the first bit finds the core, the holds and the bias lines as every l
 The start-up bench of signoff/lo_align.toml runs the extracted core with the bias block and the
 controller from power-up, the steered path 3 degrees ahead at 0.3 V p-p of LO, and judges the
 first and second bits' held differences against the third's (first_bit_settled and
-second_bit_settled, at most 0.1 deg each). The first bit reads 0.043, 0.012 and 0.079 deg at tt,
-ss_cold and ff_hot (`signoff sim signoff/cal_core.toml startup` on commit 08a1709), and misses at
-ss_hot with 0.21 deg, which stands in signoff/pending. Before the
-fix it held -156 mV at tt against +25 mV settled, and the full search at ref_trim 10000 cleared
-the MSB and ended on code 15 (doc/failures.rst).
+second_bit_settled, at most 0.1 deg each, in the table above). The first bit misses at ss_hot,
+where the least LO gives only 4.7 mV per degree, and stands in signoff/pending.
 
 The planted circuit fault of signoff/lo_align.toml ties the gate of the core's reference switch
 to vdd_cal in the schematic and the layout alike, so the extracted core keeps drawing its
@@ -127,29 +126,27 @@ project's own rows and the drawn core and the rest for the specification's:
     make test
 
 The bench times of each configuration are printed at the end, and .ci/run prints the whole
-time. The table below is from the clean-clone run of commit a18601c, which took 85 minutes on 8
-cores with nothing else running, over the 80 that the project aims at and far over the
-specification's aim of 30, and 377 CPU minutes in the benches that finished:
+time. The table below is from the clean-clone run of commit 3406cd4, which took 71 minutes on 8
+cores with nothing else running, under the 80 that the project aims at and far over the
+specification's aim of 30, and 352 CPU minutes in the benches that finished:
 
 | bench | runs | CPU minutes | longest run, minutes |
 |---|---|---|---|
-| align | 1 | 57.2 | 57.2 |
-| decide | 4 | 120, of which nothing usable | 40 (limit), three runs |
-| offset | 30 | 197.9 | 9.0 |
-| lock | 4 | 41.1 | 19.7 |
-| coarse | 1 | 3.5 | 3.5 |
-| idle | 1 | 1.4 | 1.4 |
-| offset on the extracted core (cal_core) | 2 | 16.5 | 11.0 |
-| startup (cal_core), not in that run | 3 | about 28, on a loaded machine | 10.5 |
-| trim (lo_align_checks) | 1 | 16.3 | 16.3 |
-| other block benches (lo_align_checks) | 43 | 43.3 | 3.2 |
+| align | 1 | 40.9 | 40.9 |
+| decide | 4 | 73.1 in the two that ended, and two stopped at the 40-minute limit | 38.1 |
+| offset | 30 | 111.0 | 5.1 |
+| startup | 4 | 28.7 | 8.1 |
+| lock | 4 | 36.1 | 18.4 |
+| coarse | 1 | 2.7 | 2.7 |
+| idle | 1 | 1.3 | 1.3 |
+| offset on the extracted core (cal_core) | 2 | 13.1 | 9.0 |
+| trim (lo_align_checks) | 1 | 10.2 | 10.2 |
+| other block benches (lo_align_checks) | 43 | 34.9 | 2.7 |
 
-The decide corners at tt, ss_hot and ff_hot were stopped at their 40-minute limit, and the one
-at ss_cold failed in its first seconds, so the table books decide at its limit. It runs at the
-configuration's reltol of 1e-4 because 1e-3 moved its bracket by a code on the extracted core,
-and at that tolerance a corner is estimated at about an hour. An offset sample costs 6 to 9
-minutes against the 4 planned, most of it in a 53 ns LO run. The cal_core run also holds the
-planted faults' reruns (about 13 more minutes).
+decide runs at the configuration's reltol of 1e-4 because 1e-3 moved its bracket by a code on
+the extracted core. At that tolerance tt and ss_cold passed the 40-minute limit, which the table
+leaves out, and ss_hot and ff_hot ended early on the errors in the results table. The cal_core
+run also holds the planted faults' reruns (about 10 more minutes).
 
 `signoff` is a tool that the project needs. It is installed on the development machines and
 is not part of this repository. Only a run whose last line reads SIGNOFF PASS is signed off.
@@ -199,8 +196,8 @@ figure is not a calibration of locked paths.
 | vdd, vdd_cal, vdd_dig, vss | supply | LO paths, calibration blocks, controller; 1.08 to 1.32 V each |
 
 The band code depends on the corner, and a neighbouring code may not hold lock at every coarse
-state. The lock bench locked both paths at coarse 0 and 15 on these codes (`signoff sim
-signoff/lo_align.toml lock` on commit 456a146, LO paths as schematics):
+state. The lock bench locked both paths at coarse 0 and 15 on these codes (clean-clone CI run of
+commit 3406cd4, LO paths as schematics):
 
 | corner | 42.75 GHz | 49.5 GHz |
 |---|---|---|
@@ -214,7 +211,9 @@ signoff/lo_align.toml lock` on commit 456a146, LO paths as schematics):
 After enable rises (or reset_n is released with enable high) the controller parks the steered
 path at coarse state 0 and raises cal_en, which powers the calibration blocks and switches a
 half-LSB element into the reference path, so the search ends on the code nearest alignment.
-The synchronisers and the start edge take 3 clocks. Each of the 5 bits then takes 9 clocks:
+The synchronisers and the start edge take 3 clocks. Then come a bit without a strobe, while
+the triplers lock and the calibration core powers up, and the 5 bits of the search, 9 clocks
+each:
 
 | clocks | swap | action |
 |---|---|---|
@@ -222,13 +221,11 @@ The synchronisers and the start edge take 3 clocks. Each of the 5 bits then take
 | 5 to 8 | 1 (steered on the quadrature port) | hold B tracks in clocks 6 to 8 |
 | 9 | 1 | the comparator is strobed; dec high keeps the bit |
 
-The bits are preceded by one more bit without a strobe, while the triplers lock and the
-calibration core powers up (its bias lines and preamplifier take about 20 ns from cal_en at
-ss_cold). The first bit then finds the holds and the bias lines as every later bit does: a
-first bit held straight after power-up read up to 3 mV off at tt, since its holds started
-from their power-up levels and no swap edge had come before it. done rises 57 clocks (114 ns)
-after the start. cal_en then falls, the calibration core draws
-only leakage from vdd_cal, and coarse[3:0] steers the held trim.
+The core's bias lines and preamplifier take about 20 ns from cal_en at ss_cold, and the bit
+without a strobe leaves the holds and the bias lines as every later bit finds them, so the
+first bit of the search is decided like the others. done rises 57 clocks (114 ns) after the
+start. cal_en then falls, the calibration core draws only leakage from vdd_cal, and
+coarse[3:0] steers the held trim.
 
 ## Layout of the repository
 

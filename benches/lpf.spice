@@ -5,8 +5,8 @@ Low-pass settling and rejection of twice the LO frequency
 * the preamplifier's output at zero input. Four 10 ns windows follow, each opened by a 1 ns equalizer
 * pulse as a swap edge gives it. The channel phase is 180 degrees in the first window, 0 in the second,
 * and 180 again in the third and fourth, so the third window follows a flip and the fourth does not.
-* Hold A reads windows 3 and 4 in their clocks 2 to 4, as the controller holds. The difference of the two readings is what a
-* window keeps of the one before, free of pedestal mismatch. Hold A also tracks window 1 from its
+* Hold A reads windows 3 and 4 in their clocks 2 to 4, as the controller holds. The difference of the
+* two readings is what a window keeps of the one before, free of pedestal mismatch. Hold A also tracks window 1 from its
 * start, which charges it to the level it will read, as the previous bit leaves it in the core. Starting
 * from the operating point instead, its kick on the preamplifier had not settled 4 ns later and looked
 * like residue. Hold B stays open as a load.

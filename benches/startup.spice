@@ -87,7 +87,9 @@ if a_1 eq 9 or b_1 eq -9 or a_2 eq 9 or b_2 eq -9 or a_3 eq 9 or b_3 eq -9
   quit 1
 end
 
-* The third bit is taken as settled. With the steered path leading, hold A ends above hold B.
+* The third bit is taken as settled. With the steered path leading, hold A ends above hold B. The slope
+* is the third bit's difference over the lead, which leaves out the held difference at equal phase that
+* the offset bench measures, so the degrees are a scale for the millivolts, not an offset figure.
 let difference_1 = a_1 - b_1
 let difference_2 = a_2 - b_2
 let difference_3 = a_3 - b_3

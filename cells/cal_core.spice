@@ -68,8 +68,8 @@ xnand_eval_pb eval_b en vdd_cal vdd_cal sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p 
 
 * reference current
 * The diode reaches ical through an nMOS switch, and a pull-up parks the mirror gates at vdd_cal while cal_en is low.
-* Every 2u of mirror is a 20 uA unit. The diode takes four units (80 uA), so the 0.4 pF gate line comes down
-* within about 5 ns of cal_en at ss_cold; with one unit it took 16 ns, and the first bit was held on a core
+* Every 2u of mirror is a 20 uA unit. The diode takes four units (80 uA), so the 0.4 pF gate line is within
+* 2 mV about 9 ns after cal_en at ss_cold; one unit took 16 ns to bring it down, and the first bit was held on a core
 * still powering up.
 xdiode tail_gate tail_gate vdd_cal vdd_cal sg13_lv_pmos w=8u l=0.13u ng=4 as=1.7p ad=1.36p ps=12.04u pd=9.36u
 * 32u: under 0.1 V drop at 80 uA with its gate at vdd_cal at ss_cold

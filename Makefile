@@ -22,6 +22,14 @@ $(CTRL_LIB): $(CTRL_RTL)
 		lo_align_ctrl_cosim.v $(ROOT)/rtl/lo_align_ctrl.sv
 	test -f $@
 
+# Controller testbenches in Icarus, under build/logic
+
+LOGIC_CASES ?= 1000
+
+.PHONY: logic
+logic:
+	python3 -m lo_align.logic --cases $(LOGIC_CASES)
+
 # Calibration core layout, written to build/gds/cal_core.gds
 
 PYTHON_EXE ?= python3

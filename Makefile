@@ -22,6 +22,12 @@ $(CTRL_LIB): $(CTRL_RTL)
 		lo_align_ctrl_cosim.v $(ROOT)/rtl/lo_align_ctrl.sv
 	test -f $@
 
+# Controller through the kit's OpenROAD flow, in build/flow
+
+.PHONY: flow
+flow:
+	flow/run.sh
+
 # Calibration core layout, written to build/gds/cal_core.gds
 
 PYTHON_EXE ?= python3

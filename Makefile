@@ -30,6 +30,12 @@ LOGIC_CASES ?= 1000
 logic:
 	python3 -m lo_align.logic --cases $(LOGIC_CASES)
 
+# Controller through the kit's OpenROAD flow, in build/flow
+
+.PHONY: flow
+flow:
+	flow/run.sh
+
 # Calibration core layout, written to build/gds/cal_core.gds
 
 PYTHON_EXE ?= python3

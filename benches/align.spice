@@ -56,7 +56,7 @@ set wr_vecnames
 option numdgt=15
 save v(lo_ref_p) v(lo_ref_n) v(lo_str_p) v(lo_str_n) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 + i(vvdd) i(vvdd_cal) i(vvdd_dig)
-tran 1p 125n 0 1p
+tran 1p 127n 0 1p
 
 let lo_ref = v(lo_ref_p) - v(lo_ref_n)
 let lo_str = v(lo_str_p) - v(lo_str_n)

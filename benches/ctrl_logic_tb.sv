@@ -7,7 +7,7 @@ module ctrl_logic_tb;
     localparam int Bits = 5;
     localparam int LastCode = 31;
     localparam int Latency = 3;
-    localparam int DoneClocks = 57;
+    localparam int DoneClocks = 58;
     localparam int SearchClocks = DoneClocks - Latency;
     localparam int Printed = 20;
 
@@ -102,18 +102,27 @@ module ctrl_logic_tb;
         if (hold_b === 1'b1) held_b = detector(swap, trim);
     end
 
-    // The latch keeps dec until the strobe has been high for the resolve time
+    // The comparator decides within 0.2 ns of the strobe, unless an abort has dropped it by then,
+    // and the latch keeps dec until the next decision. The new level reaches the controller up to
+    // 3.5 ns after strobe, past the next edge, because the controller gives the strobe's path into
+    // the core, the comparator and dec's way back two clocks.
     always @(posedge strobe) begin : latch
-        real resolve;
-        resolve = 0.2 + 1.6 * uniform();
-        #(resolve);
-        if (strobe === 1'b1) dec = held_a > held_b;
+        logic decision;
+        real  delay;
+        delay = 0.2 + 3.3 * uniform();
+        #0.2;
+        if (strobe === 1'b1) begin
+            decision = held_a > held_b;
+            #(delay - 0.2);
+            dec = decision;
+        end
     end
 
     // Checker state
     int         strobes = 0;
     logic [4:0] decided = '0;
     logic       window = 1'b0;
+    logic       deciding = 1'b0;
     logic [4:0] window_trim;
     logic       strobe_last = 1'b0;
     logic       swap_last = 1'b0;
@@ -258,7 +267,10 @@ module ctrl_logic_tb;
         if (searching && phase == SearchClocks && strobes != Bits)
             fail($sformatf("%0d strobes before done, %0d expected", strobes, Bits));
 
-        if (searching && strobe_last === 1'b1 && strobe !== 1'b1 && strobes <= Bits) begin
+        // A bit is decided on the edge a clock after its strobe falls
+        if (!searching) deciding = 1'b0;
+        if (deciding) begin
+            deciding = 1'b0;
             position = Bits - strobes;
             decided[position] = dec_at_edge;
             if (dec_at_edge) keeps[position]++;
@@ -266,6 +278,8 @@ module ctrl_logic_tb;
             if (trim[position] !== dec_at_edge)
                 fail($sformatf("trim[%0d] took %b on dec %b", position, trim[position], dec_at_edge));
         end
+        if (searching && strobe_last === 1'b1 && strobe !== 1'b1 && strobes <= Bits)
+            deciding = 1'b1;
 
         // Trim from a bit's first hold to its decision
         if (window && ((strobe_last === 1'b1 && strobe !== 1'b1) || (swap_last === 1'b1 && swap !== 1'b1)))

@@ -64,7 +64,7 @@ module ctrl_reset_tb;
         end
 
         // Inputs driven, then reset released before a falling edge
-        // The checks run for 100 clocks, which covers the 57 clocks to done and the held result.
+        // The checks run for 100 clocks, which covers the 58 clocks to done and the held result.
         @(posedge clk);
         #0.3;
         enable = 1'b1;

@@ -86,7 +86,8 @@ xcal_en cal_en cal_en_in vdd_dig vss sg13g2_inv_4
 save v(lo_ref_p) v(lo_ref_n) v(lo_str_p) v(lo_str_n) v(dec) v(vdd_cal)
 
 * Pass 1 finds the phase per code around the reference code (10 is ref_code above). Pass 2
-* detects at the upper code, then the lower, then holds each with cal_en low.
+* detects at the upper code, then the lower, then holds each with cal_en low. The lower code
+* comes as hold A of the second bit starts tracking, as the controller applies a trial code.
 * Pass 1 runs with cal_en high, because the detector compares against the reference path with
 * its half-LSB element on, which moves the bracket by half a code from the cal_en-low one.
 foreach pass 1 2
@@ -108,7 +109,7 @@ foreach pass 1 2
     alterparam code2 = $lo_code
     alterparam code3 = $hi_code
     alterparam code4 = $lo_code
-    alterparam switch1 = 26n
+    alterparam switch1 = 28n
     alterparam switch2 = 44n
     alterparam switch3 = 47n
     alterparam cal_off = 44n

@@ -478,3 +478,12 @@ covered get figures once the redrawn core has run.
      - blocks a row
      - Faster core bias and a settling bit without a strobe.
      - startup bench (lo_align.toml); align
+   * - R40
+     - dec was taken one clock after strobe rose. At the slow corner that clock
+       must hold the strobe's path into the core, the comparator's 1.0 ns and the
+       trim logic, and the routed controller missed setup by 0.548 ns.
+     - blocks a row
+     - dec is taken on the second edge after strobe, as the next bit's hold A
+       starts. The last decision adds a clock, so done comes 58 clocks after
+       reset release.
+     - flow bench (flow_setup); logic bench; ctrl bench (done_clocks); align

@@ -32,6 +32,32 @@ Output name of the co-simulation library
    wrapper in as ``lo_align_ctrl_cosim.v``, and ``test -f`` catches a failed
    build, because vlnggen exits 0 on failure.
 
+Decision in one clock at the slow corner
+   The first run of the controller through the OpenROAD flow met routing and hold
+   but missed setup by 0.548 ns at the slow corner (1.08 V, 125 C, 5% derate),
+   from dec into trim[2]. dec was taken on the edge after strobe rose, and that
+   one clock held the strobe's path to the core (0.41 ns of clock tree, 0.32 ns of
+   flop, 0.13 ns of port buffer), the core's strobe driver (0.26 ns), the
+   comparator's 1.0 ns limit and the next-state logic (0.59 ns). Added up from
+   these figures, dec wired straight to a flop would have left about 0.05 ns. Other ways
+   of splitting the budget between the strobe output and the dec input left the
+   same miss.
+
+   The controller now takes dec on the second edge after strobe rises, and the
+   SDC gives that path two periods. The decision and the next trial code land on
+   the edge where the next bit's hold A starts tracking, so the phase step of a
+   trial code settles inside hold A's 3 clocks instead of a clock before them. The
+   last bit's decision takes a clock of its own. We first took that clock from the
+   settling bit, whose strobe clock does nothing, to keep done at 57 clocks, but
+   the start-up bench then read the first bit 0.152 deg off at ss_cold and 0.498
+   deg off at ss_hot, against 0.012 and 0.209 with the full settling bit. The
+   settling bit keeps its 9 clocks, done comes 58 clocks after reset release, and
+   the done_clocks row follows the sequence from 57 to 58. The flow then gave 0
+   route violations, +0.024 ns of setup slack (on cal_en's output budget)
+   and +0.106 ns of hold slack (``make flow`` on the tree of this change). The
+   logic bench's comparator model now lets dec reach the controller up to 3.5 ns
+   after strobe, and with the old timing the bench fails.
+
 LO paths
 --------
 
@@ -235,6 +261,16 @@ LSB over corners and coarse states (open)
    step, and the 0.8 ns slots read a DNL of 0.16 LSB. Stage 1's 750 pH coil lets
    the LSB move by 12.5% from coarse 0 to coarse 1 against the plan's 4%, and 500
    pH would bring that to 2.4%, but stage 1 is not changed yet.
+
+Trim LSB over the corners (open)
+   The trim rows ran at tt alone, 1.60 degree in the clean-clone CI run of commit
+   3406cd4. The trim bench at the configuration's other corners (``signoff sim
+   signoff/lo_align_checks.toml trim --corner ss_cold`` and ``ff_hot``, schematic
+   LO paths, on the tree after commit 667c955) reads an LSB of 1.820 degrees at
+   ss_cold, over the row's 1.8, and 1.281 degrees at ff_hot, with a DNL of 0.084
+   and 0.060 LSB and a half-LSB element of 0.48 and 0.46 LSB. The rows now run at
+   every corner of that configuration. The spread over the corners has not been
+   analysed, and no fix has been tried.
 
 Calibration core
 ----------------
@@ -484,7 +520,28 @@ First bit decided on a core still powering up
 First bit at ss_hot (open)
    At ss_hot the first bit reads 0.98 mV off the third in the start-up bench, 0.21
    degree at the 4.7 mV per degree that the least LO gives there, against 0.1. The
-   second bit is within 0.03 mV. The cause has not been looked for yet.
+   second bit is within 0.03 mV.
+
+   The start-up bench was run to five strobes at ss_hot and tt, with the core's
+   inner nodes saved (outside CI, on the tree of commit 667c955). When cal_en
+   rises, the preamplifier's first tail node jumps from 0.18 V to about 1 V, and
+   the input pair's gate capacitance carries the preamplifier inputs and the
+   detector outputs with it, to 0.44 V at ss_hot against 0.19 V settled. They are
+   back at 0.21 V only 13 ns after cal_en. Until then the sink replica of the first
+   stage gets little current, its sink gate reaches 0.50 V only 13 ns after cal_en,
+   the first stage's outputs sit at 0.8 to 0.9 V and the second stage and its sink
+   replica are off. The output stays near 0 V until 14 ns after cal_en, and the
+   second stage's sink gate is still rising through bit 1 (0.466 V at hold A's
+   start, 0.484 V from 26 ns after cal_en). The settling bit's holds therefore
+   ended at 0.02 and 0.22 V against 0.33 and 0.32 V, and in bit 1 the output stood
+   2.2 mV low when hold A opened and 0.7 mV low when hold B opened, 1.5 mV on the
+   difference, of which the pedestals took back 0.6 mV. At tt the same kick lifts
+   the inputs to 0.49 V, but the output is up 10 ns after cal_en and bit 1 is within
+   0.4 mV.
+
+   No fix has been tried yet. The kick could be kept off the inputs by holding the
+   detector outputs at the bias line while the tail node rises, or the settling
+   could last two bits (done 66 clocks after reset release).
 
 Start-up rows in the drawn core's configuration
    The start-up bench and its two rows first stood in signoff/cal_core.toml, and

@@ -59,13 +59,15 @@ set_output_delay -min 0 -clock clk $core_lines
 # Comparator decision
 # dec follows strobe at the core by the core's strobe driver (four inverters and a NAND, from
 # ngspice) and the comparator, which resolves within 1.0 ns at the slow corner. We take no
-# faster a comparator at the fast corner. dec is sampled on the next edge and then holds until
-# strobe rises again.
+# faster a comparator at the fast corner. The controller takes dec on the second edge after
+# strobe rises, and dec then holds until strobe rises again, so its path gets two periods.
 set strobe_driver [dict get {slow 0.26 fast 0.12} $corner]
 set comparator_resolve 1.0
 set_input_delay -max [expr {$core_budget + $strobe_driver + $comparator_resolve}] -clock clk \
     [get_ports dec]
 set_input_delay -min $strobe_driver -clock clk [get_ports dec]
+set_multicycle_path -setup 2 -from [get_ports dec]
+set_multicycle_path -hold 1 -from [get_ports dec]
 
 # Trim and coarse lines
 # The phase shifter settles over the clocks before hold A closes, so one period is enough.

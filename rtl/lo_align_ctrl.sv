@@ -1,11 +1,11 @@
 // SAR controller for the steered LO path's trim. A rising edge of enable, or reset release with
 // enable high, raises cal_en, parks coarse_eff at 0 and runs one bit without a strobe while the
 // calibration core powers up. It then resolves trim[4:0] from the MSB in 9 clocks a bit: hold A
-// with swap low, hold B with swap high, then a strobe whose dec keeps (1) or clears (0) the bit.
-// done rises 54 clocks after the start, the trim is then held until reset and coarse_eff follows
-// coarse. Enable low aborts a search and clears cal_en, done and trim (trim reads 0) until enable
-// rises again, and reset_n, enable and coarse pass through two-flop synchronisers because the
-// bench drives them asynchronously.
+// with swap low, hold B with swap high, then a strobe whose dec keeps (1) or clears (0) the bit a
+// clock later, as the next bit's hold A starts. done rises 55 clocks after the start, and
+// the trim is then held until reset while coarse_eff follows coarse. Enable low aborts a search
+// and clears cal_en, done and trim until enable rises again. reset_n, enable and coarse pass
+// through two-flop synchronisers because they arrive asynchronously.
 module lo_align_ctrl (
     input  logic       clk,
     input  logic       reset_n,
@@ -24,11 +24,13 @@ module lo_align_ctrl (
 
     localparam int SettleClocks = 9;
     localparam int BitClocks = 9;
+    localparam logic [2:0] FirstBit = 3'd4;
 
-    typedef enum logic [1:0] {
+    typedef enum logic [2:0] {
         Idle,
         Settle,
         Search,
+        Decide,
         Held
     } state_t;
 
@@ -81,7 +83,7 @@ module lo_align_ctrl (
         end else if (!enable_last) begin
             state_next     = Settle;
             count_next     = '0;
-            bit_index_next = 3'd4;
+            bit_index_next = FirstBit;
             trim_next      = 5'b10000;
         end else begin
             case (state)
@@ -93,19 +95,31 @@ module lo_align_ctrl (
                         count_next = '0;
                     end
 
-                Search:
-                    if (count == 4'(BitClocks - 1)) begin
-                        count_next           = '0;
-                        trim_next[bit_index] = dec;
-                        if (bit_index == 3'd0) begin
-                            state_next = Held;
-                        end else begin
-                            bit_index_next                = bit_index - 3'd1;
-                            trim_next[bit_index - 3'd1] = 1'b1;
-                        end
+                // The comparator gets two clocks from strobe to the edge that takes dec, because
+                // one clock does not cover the strobe's path into the core, the comparator's 1 ns
+                // and the trim logic at the slow corner. Each decision and the next trial code
+                // therefore land as the next bit's hold A starts tracking.
+                Search: begin
+                    if (count == '0 && bit_index != FirstBit) begin
+                        trim_next[bit_index + 3'd1] = dec;
+                        trim_next[bit_index]        = 1'b1;
                     end
+                    if (count == 4'(BitClocks - 1)) begin
+                        count_next = '0;
+                        if (bit_index == '0) state_next = Decide;
+                        else                 bit_index_next = bit_index - 3'd1;
+                    end
+                end
+
+                Decide: begin
+                    trim_next[0] = dec;
+                    state_next   = Held;
+                    count_next   = '0;
+                end
 
                 Held: count_next = '0;
+
+                default: ;
             endcase
         end
     end
@@ -130,7 +144,7 @@ module lo_align_ctrl (
     // the swap network's kicks on the bias lines as every later bit does.
     logic calibrating;
 
-    assign calibrating = state_next == Settle || state_next == Search;
+    assign calibrating = state_next == Settle || state_next == Search || state_next == Decide;
 
     // Registered outputs
     // Every output comes straight from a flop, so the trim bank and the holds never see a

@@ -47,7 +47,12 @@ CI prints that list.
 | offset_after_swap | at most 1 deg | 11 of 30 samples within 1 deg, worst 3.98 deg | ss_cold, 30 samples | extracted |
 | cal_current_after_done | at most 5 uA | 3.60 uA | ff_hot | extracted |
 | calibrated_error, model_yield, model_agreement | | not built yet | | |
-| logic and flow rows | | not built yet | | |
+| logic_bench | 0 failures | 0 | once, no analog corner | none (Icarus) |
+| logic_cases | at least 1000 | 1000 | once | none (Icarus) |
+| logic_reset | 0 unknown outputs | 0 | once | none (Icarus) |
+| flow_routing | 0 violations | 0 | flow's slow and fast corners | none (OpenROAD) |
+| flow_setup | at least 0 ns | +0.024 ns | flow's slow and fast corners, 5% derate | none (OpenROAD) |
+| flow_hold | at least 0 ns | +0.106 ns | flow's slow and fast corners, 5% derate | none (OpenROAD) |
 | amplitude_mismatch (stretch) | at most 0.35 dB | 1.48, 2.52, 18.7 (no lock), 1.14 dB | tt, ss_cold, ss_hot, ff_hot | no core in the bench |
 | coarse_states (stretch) | at most 3 deg | 66.8 deg | tt | no core in the bench |
 | first_bit_settled (the project's own) | at most 0.1 deg | 0.043, 0.012, 0.209, 0.079 deg | tt, ss_cold, ss_hot, ff_hot | extracted |
@@ -87,7 +92,7 @@ The project's own rows (signoff/lo_align_checks.toml, same CI run) end SIGNOFF P
 the leaf blocks as schematics. They hold the trim bank at tt to an LSB of 1.60 deg of output
 phase at 49.5 GHz (1.2 to 1.8), a DNL of 0.070 LSB (under 0.15) and a half-LSB element of 0.44
 LSB (0.35 to 0.65), the comparator to 0.68 ns for 1 mV at ss_cold (1 ns), and the controller to
-57 clocks from reset release to done. The plan's block budgets are rows there too. The
+58 clocks from reset release to done. The plan's block budgets are rows there too. The
 preamplifier's gain (23.4 to 26.8 over the corners), its signed input offset (-5.26 to +5.72 mV
 at the mean less and plus 3 sigma of 30 samples, against 6), the hold mismatch (-0.69 to +0.69
 mV against 2), the low-pass residue (at most 8.9e-4 against 1e-3) and rejection (at least 63.0
@@ -111,6 +116,19 @@ The planted circuit fault of signoff/lo_align.toml ties the gate of the core's r
 to vdd_cal in the schematic and the layout alike, so the extracted core keeps drawing its
 reference current after calibration. The idle bench catches it (cal_current_after_done): 102.1
 uA against 5 at ff_hot in a run of the faulted copy of commit 08a1709.
+
+The controller's rows run once, since no analog corner bears on them. Its self-checking
+testbench (benches/ctrl_logic_tb.sv, in Icarus) runs 1000 searches from random path leads of
+-6 to +37 LSB with a fixed seed, a quarter of them each with a reset, an enable drop or a coarse
+change landing at a random phase, around a model of the comparator whose decision reaches the
+controller up to 3.5 ns after the strobe. It checks the code held against the nearest code and
+the sequence on every clock, and finds every bit both kept and cleared. The reset test
+(benches/ctrl_reset_tb.sv) drives every input unknown under reset and counts output bits left X
+or Z under reset and for 100 clocks after its release. `make flow` runs the PDK's stock
+OpenROAD flow on the controller with a 2 ns clock and times the routed result with its
+parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each loaded
+alone, with a 5% derate. Two planted logic faults are caught: hold A's window one clock too
+wide (logic_bench) and the done flop left out of the reset (logic_reset).
 
 ## Commands
 
@@ -156,8 +174,10 @@ Other targets: `make ctrl` builds the controller's co-simulation library with Ve
 `make layout` draws the calibration core into build/gds/cal_core.gds with the kit's Python
 ($PYTHON_EXE, which has the klayout module), `make extracted` extracts it and joins the parallel
 fingers into build/extracted/cal_core_joined.spice, which every bench simulates,
-`make long` runs the full search at every corner (below), and `make crossings` runs each
-block's shortest bench at the crossed corners of doc/corners.rst.
+`make logic` runs the controller's Icarus testbenches, `make flow` takes the controller through
+the PDK's stock OpenROAD flow into build/flow and times it, `make long` runs the full search at
+every corner (below), and `make crossings` runs each block's shortest bench at the crossed
+corners of doc/corners.rst.
 
 ## Full search at every corner
 
@@ -217,15 +237,20 @@ each:
 
 | clocks | swap | action |
 |---|---|---|
-| 1 to 4 | 0 (reference on the quadrature port) | hold A tracks in clocks 2 to 4 |
-| 5 to 8 | 1 (steered on the quadrature port) | hold B tracks in clocks 6 to 8 |
-| 9 | 1 | the comparator is strobed; dec high keeps the bit |
+| 1 | 0 (reference on the quadrature port) | from the second bit on, the previous bit is kept or cleared and this bit's trial code is set, both at the end of the clock |
+| 2 to 4 | 0 | hold A tracks |
+| 5 | 1 (steered on the quadrature port) | |
+| 6 to 8 | 1 | hold B tracks |
+| 9 | 1 | the comparator is strobed |
 
-The core's bias lines and preamplifier take about 20 ns from cal_en at ss_cold, and the bit
-without a strobe leaves the holds and the bias lines as every later bit finds them, so the
-first bit of the search is decided like the others. done rises 57 clocks (114 ns) after the
-start. cal_en then falls, the calibration core draws only leakage from vdd_cal, and
-coarse[3:0] steers the held trim.
+dec high keeps a bit. The controller takes dec two edges after the strobe rises, because one
+clock does not hold the strobe's path into the core, the comparator's 1 ns and the trim logic at
+the slow corner, so the trial code's phase step settles while hold A tracks. The last bit's
+decision takes one more clock. The core's bias lines and preamplifier take about 20 ns from
+cal_en at ss_cold, and the bit without a strobe leaves the holds and the bias lines as every
+later bit finds them, so the first bit of the search is decided like the others. done rises 58
+clocks (116 ns) after reset release. cal_en then falls, the calibration core draws only
+leakage from vdd_cal, and coarse[3:0] steers the held trim.
 
 ## Layout of the repository
 
@@ -233,7 +258,8 @@ coarse[3:0] steers the held trim.
 |---|---|
 | cells/ | one SPICE subcircuit a block; lo_path, cal_core and lo_align are the parents |
 | rtl/ | the controller in SystemVerilog and its Verilator co-simulation wrapper |
-| benches/ | ngspice decks of the benches that signoff runs |
+| flow/ | the controller's configuration, constraints and run script for the PDK's stock OpenROAD flow |
+| benches/ | ngspice decks of the benches that signoff runs, and the controller's Icarus testbenches |
 | lo_align/ | Python measurement code for the benches, and the joining of the extracted core's fingers |
 | models/ | the lumped tank and peaking coil (the PDK has no inductor model) |
 | layout/ | the klayout.db script that draws the calibration core, and the one that renders doc/cal_core_layout.png |

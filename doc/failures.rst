@@ -269,8 +269,9 @@ Trim LSB over the corners (open)
    LO paths, on the tree after commit 667c955) reads an LSB of 1.820 degrees at
    ss_cold, over the row's 1.8, and 1.281 degrees at ff_hot, with a DNL of 0.084
    and 0.060 LSB and a half-LSB element of 0.48 and 0.46 LSB. The rows now run at
-   every corner of that configuration. The spread over the corners has not been
-   analysed, and no fix has been tried.
+   every corner of that configuration, and the clean-clone CI run of commit 4a720ce
+   gave the same figures. The spread over the corners has not been analysed, and
+   no fix has been tried.
 
 Calibration core
 ----------------
@@ -885,6 +886,15 @@ decide over its time budget (open)
    settled logic level (dec read 1.08 V and then 0.74 V, 0.3 ns apart), and at
    ff_hot the second pass stopped at 26.7 ns with "timestep too small" on the gate
    driver's npn13G2.
+
+   In the clean-clone CI run of commit 4a720ce, in which the second code moves to
+   hold A's start as the controller now applies it, decide finished at tt and
+   ss_cold within the limit (31.4 CPU minutes at most) and met the decision row
+   there, with errors of 0.86 and 0.34 degree at code 12. The whole run took 45
+   minutes against 71 for commit 3406cd4, and align 24.9 CPU minutes against 40.9,
+   so the machine ran faster, and whether the change shortened decide is not known.
+   ss_hot and ff_hot failed as before (the second pass stopped at 26.5 ns at
+   ff_hot).
 
 Bracket of the decide bench taken with cal_en low
    For a few runs on 2026-12-20 the decide bench took its bracket from phases with

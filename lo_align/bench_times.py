@@ -17,17 +17,35 @@ def finished(log):
     return last == FINISHED[0] or (last.startswith("ngspice") and last.endswith(" " + FINISHED[1]))
 
 
+def printed_figure(log):
+    """True when a command's log holds a 'name = number' line, which our commands print last."""
+    with open(log, errors="replace") as handle:
+        for line in handle:
+            name, equals, value = line.strip().partition(" = ")
+            if equals and name.isidentifier():
+                try:
+                    float(value)
+                except ValueError:
+                    continue
+                return True
+    return False
+
+
 def run_seconds(folder):
     """Seconds from a run's deck being written to its log's last write, and whether it finished.
 
     A run that was killed (a time-out) stops writing long before it ends, so its
-    seconds are only a lower bound and it is reported apart.
+    seconds are only a lower bound and it is reported apart. A command bench has
+    its command line in place of a deck, and counts as finished once it printed a
+    figure.
     """
-    deck = os.path.join(folder, "run.sp")
-    log = os.path.join(folder, "run.log")
-    if not (os.path.isfile(deck) and os.path.isfile(log)):
-        return None
-    return max(0.0, os.path.getmtime(log) - os.path.getmtime(deck)), finished(log)
+    for start, end, done in (("run.sp", "run.log", finished),
+                             ("command.log.cmd", "command.log", printed_figure)):
+        deck = os.path.join(folder, start)
+        log = os.path.join(folder, end)
+        if os.path.isfile(deck) and os.path.isfile(log):
+            return max(0.0, os.path.getmtime(log) - os.path.getmtime(deck)), done(log)
+    return None
 
 
 def bench_times(build):
@@ -42,7 +60,7 @@ def bench_times(build):
             continue
         done, unfinished = [], 0
         for root, _, files in os.walk(path):
-            if "run.sp" in files:
+            if "run.sp" in files or "command.log.cmd" in files:
                 run = run_seconds(root)
                 if run is None:
                     continue

@@ -9,9 +9,9 @@ QUIT = "x = 1\nngspice-45 done\n"
 KILLED = "Circuit: lock\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
 
 
-def make_run(folder, start, stop, log=DONE):
+def make_run(folder, start, stop, log=DONE, files=("run.sp", "run.log")):
     os.makedirs(folder)
-    for name, stamp, text in (("run.sp", start, "title\n"), ("run.log", stop, log)):
+    for name, stamp, text in ((files[0], start, "title\n"), (files[1], stop, log)):
         path = os.path.join(folder, name)
         with open(path, "w") as handle:
             handle.write(text)
@@ -49,3 +49,20 @@ def test_a_missing_build_folder_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         bench_times.bench_times(str(tmp_path / "absent"))
     assert bench_times.main([str(tmp_path / "absent")]) == 1
+
+
+def make_command(folder, start, stop, log):
+    make_run(folder, start, stop, log, files=("command.log.cmd", "command.log"))
+
+
+def test_command_benches_are_timed(tmp_path):
+    make_command(tmp_path / "spec" / "flow" / "tt", 1000.0, 1075.0, "slow: setup\nsetup_slack_ns = 0.0236\n")
+    make_command(tmp_path / "spec" / "logic" / "tt", 1000.0, 1002.0, "cases = 1000\nrun time: 1.9 s\n")
+    times = bench_times.bench_times(str(tmp_path))
+    assert times["flow"] == (1, 75.0, 75.0, 0)
+    assert times["logic"] == (1, 2.0, 2.0, 0)
+
+
+def test_a_command_without_a_figure_is_unfinished(tmp_path):
+    make_command(tmp_path / "spec" / "flow" / "tt", 1000.0, 1040.0, "error: the flow failed\nslack = none\n")
+    assert bench_times.bench_times(str(tmp_path))["flow"] == (1, 0.0, 0.0, 1)

@@ -32,7 +32,7 @@ cancel. Only hold mismatch and comparator offset remain, divided by the preampli
 Every bench of signoff/lo_align.toml now simulates the drawn calibration core extracted (with
 the parallel fingers of each device joined, below), while the LO paths, the bias block and the
 controller's pin cells are schematics with estimated wire loads. The figures are from one run of
-`.ci/run` in a clean clone on 2026-12-21 (commit 3406cd4), which runs every configuration. A
+`.ci/run` in a clean clone on 2026-12-22 (commit 4a720ce), which runs every configuration. A
 figure that misses its limit stands in [signoff/pending](signoff/pending) with its reason, and
 CI prints that list.
 
@@ -40,12 +40,12 @@ CI prints that list.
 |---|---|---|---|---|
 | align_typical | at most 3 deg | 0.48 deg at ref_trim 10000, the application's tie (search ends on code 17) | tt | extracted |
 | power | at most 80 mW | 62.3 mW | tt | extracted |
-| decision | 1 | no figure: decide passed its 40-minute limit at tt and ss_cold, ended on a decision that was not a settled logic level at ss_hot, and stopped with "timestep too small" at ff_hot | tt, ss_cold, ss_hot, ff_hot | extracted |
-| align_every_corner | at most 3 deg | no figure, as for decision | tt, ss_cold, ss_hot, ff_hot | extracted |
+| decision | 1 | 1 and 1 at tt and ss_cold; no figure at ss_hot, where the run ended on a decision that was not a settled logic level, nor at ff_hot, where it stopped with "timestep too small" | tt, ss_cold, ss_hot, ff_hot | extracted |
+| align_every_corner | at most 3 deg | 0.86 and 0.34 deg at tt and ss_cold; no figure at ss_hot and ff_hot, as for decision | tt, ss_cold, ss_hot, ff_hot | extracted |
 | tripler_lock | at most 2 deg | 0.51, 1.03, no lock, 1.16 deg | tt, ss_cold, ss_hot, ff_hot | no core in the bench |
 | tripler_start | at most 10 ns | 7.23, 8.04, no lock, 8.39 ns | tt, ss_cold, ss_hot, ff_hot | no core in the bench |
 | offset_after_swap | at most 1 deg | 11 of 30 samples within 1 deg, worst 3.98 deg | ss_cold, 30 samples | extracted |
-| cal_current_after_done | at most 5 uA | 3.60 uA | ff_hot | extracted |
+| cal_current_after_done | at most 5 uA | 3.81 uA | ff_hot | extracted |
 | calibrated_error, model_yield, model_agreement | | not built yet | | |
 | logic_bench | 0 failures | 0 | once, no analog corner | none (Icarus) |
 | logic_cases | at least 1000 | 1000 | once | none (Icarus) |
@@ -88,16 +88,16 @@ planted layout fault that swaps a 12 um swap switch for a 10 um one is caught by
 second, hold B's control line routed up the wrong edge, cannot be caught while the row fails
 without it, and stands in signoff/pending.
 
-The project's own rows (signoff/lo_align_checks.toml, same CI run) end SIGNOFF PASS. They run
-the leaf blocks as schematics. They hold the trim bank at tt to an LSB of 1.60 deg of output
-phase at 49.5 GHz (1.2 to 1.8), a DNL of 0.070 LSB (under 0.15) and a half-LSB element of 0.44
-LSB (0.35 to 0.65), the comparator to 0.68 ns for 1 mV at ss_cold (1 ns), and the controller to
-58 clocks from reset release to done. The plan's block budgets are rows there too. The
-preamplifier's gain (23.4 to 26.8 over the corners), its signed input offset (-5.26 to +5.72 mV
-at the mean less and plus 3 sigma of 30 samples, against 6), the hold mismatch (-0.69 to +0.69
-mV against 2), the low-pass residue (at most 8.9e-4 against 1e-3) and rejection (at least 63.0
-dB against 50) and the holds' tracking and droop are binding
-and met. The detector's gain (20 mV per radian at ss_cold against 50), the LO amplitude at its
+The project's own rows (signoff/lo_align_checks.toml, same CI run) end SIGNOFF OPEN. They run
+the leaf blocks as schematics. The trim bank's LSB of output phase at 49.5 GHz is 1.60, 1.82
+and 1.28 deg at tt, ss_cold and ff_hot (1.2 to 1.8), so it misses at ss_cold and stands in
+signoff/pending, with a DNL of at most 0.084 LSB (under 0.15) and a half-LSB element of 0.44
+to 0.48 LSB (0.35 to 0.65). They hold the comparator to 0.68 ns for 1 mV at ss_cold (1 ns),
+and the controller to 58 clocks from reset release to done. The plan's block budgets are rows
+there too. The preamplifier's gain (23.4 to 26.8 over the corners), its signed input offset
+(-5.26 to +5.72 mV at the mean less and plus 3 sigma of 30 samples, against 6), the hold
+mismatch (-0.69 to +0.69 mV against 2), the low-pass residue (at most 8.9e-4 against 1e-3) and
+rejection (at least 63.0 dB against 50) and the holds' tracking and droop are binding and met. The detector's gain (20 mV per radian at ss_cold against 50), the LO amplitude at its
 gates and channels, the swap loss and the preamplifier's bandwidth and linear range are stretch
 rows that miss, and the driver's AM-to-PM (0.16 deg per dB at ff_hot) now meets its 0.2.
 doc/corners.rst has the calibration blocks, the trim bank and the lock bench at crossings of the
@@ -144,27 +144,31 @@ project's own rows and the drawn core and the rest for the specification's:
     make test
 
 The bench times of each configuration are printed at the end, and .ci/run prints the whole
-time. The table below is from the clean-clone run of commit 3406cd4, which took 71 minutes on 8
-cores with nothing else running, under the 80 that the project aims at and far over the
-specification's aim of 30, and 352 CPU minutes in the benches that finished:
+time. The table below is from the clean-clone run of commit 4a720ce, which took 45 minutes on 8
+cores with nothing else running, under the 80 that the project aims at and over the
+specification's aim of 30, and 288 CPU minutes in the benches. The run of commit 3406cd4 took
+71 minutes on the same kind of machine, with align at 40.9 CPU minutes against 24.9 here, so the
+times vary by more than half from run to run.
 
 | bench | runs | CPU minutes | longest run, minutes |
 |---|---|---|---|
-| align | 1 | 40.9 | 40.9 |
-| decide | 4 | 73.1 in the two that ended, and two stopped at the 40-minute limit | 38.1 |
-| offset | 30 | 111.0 | 5.1 |
-| startup | 4 | 28.7 | 8.1 |
-| lock | 4 | 36.1 | 18.4 |
-| coarse | 1 | 2.7 | 2.7 |
-| idle | 1 | 1.3 | 1.3 |
-| offset on the extracted core (cal_core) | 2 | 13.1 | 9.0 |
-| trim (lo_align_checks) | 1 | 10.2 | 10.2 |
-| other block benches (lo_align_checks) | 43 | 34.9 | 2.7 |
+| align | 1 | 24.9 | 24.9 |
+| decide | 4 | 102.3 | 31.4 |
+| offset | 30 | 70.3 | 3.0 |
+| startup | 4 | 15.7 | 4.4 |
+| lock | 4 | 22.0 | 10.8 |
+| coarse | 1 | 1.7 | 1.7 |
+| idle | 1 | 0.8 | 0.8 |
+| flow | 1 | 1.2 | 1.2 |
+| logic | 1 | under 0.1 | under 0.1 |
+| offset on the extracted core (cal_core) | 2 | 7.3 | 4.9 |
+| trim (lo_align_checks) | 3 | 22.8 | 10.5 |
+| other block benches (lo_align_checks) | 43 | 18.4 | 2.1 |
 
 decide runs at the configuration's reltol of 1e-4 because 1e-3 moved its bracket by a code on
-the extracted core. At that tolerance tt and ss_cold passed the 40-minute limit, which the table
-leaves out, and ss_hot and ff_hot ended early on the errors in the results table. The cal_core
-run also holds the planted faults' reruns (about 10 more minutes).
+the extracted core. ss_hot and ff_hot ended early on the errors in the results table. The
+cal_core run also holds the planted faults' reruns (about 4 more minutes), and lo_align those of
+its three faults (about 1 minute).
 
 `signoff` is a tool that the project needs. It is installed on the development machines and
 is not part of this repository. Only a run whose last line reads SIGNOFF PASS is signed off.
@@ -216,8 +220,8 @@ figure is not a calibration of locked paths.
 | vdd, vdd_cal, vdd_dig, vss | supply | LO paths, calibration blocks, controller; 1.08 to 1.32 V each |
 
 The band code depends on the corner, and a neighbouring code may not hold lock at every coarse
-state. The lock bench locked both paths at coarse 0 and 15 on these codes (clean-clone CI run of
-commit 3406cd4, LO paths as schematics):
+state. The lock bench locked both paths at coarse 0 and 15 on these codes (clean-clone CI runs of
+commits 3406cd4 and 4a720ce alike, LO paths as schematics):
 
 | corner | 42.75 GHz | 49.5 GHz |
 |---|---|---|

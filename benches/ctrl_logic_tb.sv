@@ -11,10 +11,10 @@ module ctrl_logic_tb;
     localparam int SearchClocks = DoneClocks - Latency;
     localparam int Printed = 20;
 
-    // Path lead and detector offset in trim LSBs
+    // Steered path's advance and detector offset in trim LSBs
     localparam real HalfLsb = 0.5;
-    localparam real LeadLow = -6.0;
-    localparam real LeadSpan = 43.0;
+    localparam real AdvanceLow = -6.0;
+    localparam real AdvanceSpan = 43.0;
     localparam real OffsetSpan = 20.0;
 
     logic       clk = 1'b0;
@@ -26,21 +26,7 @@ module ctrl_logic_tb;
     logic [4:0] trim;
     logic [3:0] coarse_eff;
 
-    lo_align_ctrl dut (
-        .clk       (clk),
-        .reset_n   (reset_n),
-        .enable    (enable),
-        .dec       (dec),
-        .coarse    (coarse),
-        .swap      (swap),
-        .hold_a    (hold_a),
-        .hold_b    (hold_b),
-        .strobe    (strobe),
-        .cal_en    (cal_en),
-        .done      (done),
-        .trim      (trim),
-        .coarse_eff(coarse_eff)
-    );
+    lo_align_ctrl dut (.*);
 
     always #(Period / 2) clk = ~clk;
 
@@ -51,7 +37,7 @@ module ctrl_logic_tb;
         return $unsigned($random(seed)) % limit;
     endfunction
 
-    // The centre of one of 2^32 steps. With the lead's range above, lead + HalfLsb then never
+    // The centre of one of 2^32 steps. With the advance's range above, advance + HalfLsb then never
     // lands on a whole code, where the nearest code would be a tie.
     function automatic real uniform();
         return ($unsigned($random(seed)) + 0.5) / 4294967296.0;
@@ -81,17 +67,17 @@ module ctrl_logic_tb;
     endtask
 
     // Comparator model
-    // dec is 1 while the steered path still leads the reference path, whose half-LSB element
+    // dec is 1 while the steered path is still ahead of the reference path, whose half-LSB element
     // delays it, at the trial code. The controller keeps a bit on dec = 1, so a correct search
-    // ends on the code nearest the lead.
-    real lead = 0.0;
+    // ends on the code nearest the advance.
+    real advance = 0.0;
     real offset = 0.0;
     real held_a = 0.0;
     real held_b = 0.0;
 
     function automatic real detector(logic swapped, logic [4:0] code);
         real residue;
-        residue = lead + HalfLsb - code;
+        residue = advance + HalfLsb - code;
         return swapped ? offset - residue : offset + residue;
     endfunction
 
@@ -338,9 +324,9 @@ module ctrl_logic_tb;
     task automatic run_case(int kind);
         int expected;
 
-        lead = LeadLow + LeadSpan * uniform();
+        advance = AdvanceLow + AdvanceSpan * uniform();
         offset = OffsetSpan * (uniform() - 0.5);
-        expected = nearest_code(lead);
+        expected = nearest_code(advance);
 
         random_phase();
         coarse = below(16);
@@ -377,7 +363,7 @@ module ctrl_logic_tb;
         await_done();
         wait_clocks(1 + below(3));
         if (trim !== expected)
-            fail($sformatf("code %0d for a lead of %0.4f LSB, %0d expected", trim, lead, expected));
+            fail($sformatf("code %0d for an advance of %0.4f LSB, %0d expected", trim, advance, expected));
         cases++;
 
         // Coarse after done

@@ -17,21 +17,7 @@ module ctrl_reset_tb;
     logic [3:0] coarse_eff;
     logic [14:0] outputs;
 
-    lo_align_ctrl dut (
-        .clk       (clk),
-        .reset_n   (reset_n),
-        .enable    (enable),
-        .dec       (dec),
-        .coarse    (coarse),
-        .swap      (swap),
-        .hold_a    (hold_a),
-        .hold_b    (hold_b),
-        .strobe    (strobe),
-        .cal_en    (cal_en),
-        .done      (done),
-        .trim      (trim),
-        .coarse_eff(coarse_eff)
-    );
+    lo_align_ctrl dut (.*);
 
     assign outputs = {swap, hold_a, hold_b, strobe, cal_en, done, trim, coarse_eff};
 

@@ -6,8 +6,8 @@ Calibration core start-up into the first bits
 * controller logic, built by make ctrl
 .model lo_align_ctrl_logic d_cosim simulation="$ROOT/build/ctrl/lo_align_ctrl_cosim.so" delay=20p
 
-.param freq=49.5e9 amp=0.11 lead_deg=3
-.csparam lead_deg={lead_deg}
+.param freq=49.5e9 amp=0.11 ahead_deg=3
+.csparam ahead_deg={ahead_deg}
 
 * Core, bias block and controller from power-up. cal_en rises from its operating point with the
 * core off, three clocks after reset_n is released, and the run ends after the third strobe.
@@ -28,11 +28,12 @@ xrst reset_n pin_source t_rise=2n level={vdd_dig}
 
 * LO buffer stand-ins
 * 75 Ohm CML outputs at vdd - 0.3 V with 0.3 V p-p differential at the ports, the least that the
-* core must work from, so a millivolt of held difference is the most phase. The steered one leads.
+* core must work from, so a millivolt of held difference is the most phase. The steered one is
+* ahead.
 bref_p lo_ref_p 0 v = vdd - 0.3 + amp*sin(2*pi*freq*time)
 bref_n lo_ref_n 0 v = vdd - 0.3 - amp*sin(2*pi*freq*time)
-bstr_p lo_str_p 0 v = vdd - 0.3 + amp*sin(2*pi*freq*time + pi/180*lead_deg)
-bstr_n lo_str_n 0 v = vdd - 0.3 - amp*sin(2*pi*freq*time + pi/180*lead_deg)
+bstr_p lo_str_p 0 v = vdd - 0.3 + amp*sin(2*pi*freq*time + pi/180*ahead_deg)
+bstr_n lo_str_n 0 v = vdd - 0.3 - amp*sin(2*pi*freq*time + pi/180*ahead_deg)
 rref_p lo_ref_p ref_p 75
 rref_n lo_ref_n ref_n 75
 rstr_p lo_str_p str_p 75
@@ -87,17 +88,18 @@ if a_1 eq 9 or b_1 eq -9 or a_2 eq 9 or b_2 eq -9 or a_3 eq 9 or b_3 eq -9
   quit 1
 end
 
-* The third bit is taken as settled. With the steered path leading, hold A ends above hold B. The slope
-* is the third bit's difference over the lead, which leaves out the held difference at equal phase that
-* the offset bench measures, so the degrees are a scale for the millivolts, not an offset figure.
+* The third bit is taken as settled. With the steered path ahead, hold A ends above hold B. The slope
+* is the third bit's difference over the phase step, which leaves out the held difference at equal
+* phase that the offset bench measures, so the degrees are a scale for the millivolts, not an offset
+* figure.
 let difference_1 = a_1 - b_1
 let difference_2 = a_2 - b_2
 let difference_3 = a_3 - b_3
 if difference_3 le 0
-  echo "error: the settled held difference is not positive with the steered path leading"
+  echo "error: the settled held difference is not positive with the steered path ahead"
   quit 1
 end
-let slope = difference_3/lead_deg
+let slope = difference_3/ahead_deg
 let first_bit_mv = abs(difference_1 - difference_3)*1000
 let second_bit_mv = abs(difference_2 - difference_3)*1000
 let first_bit_deg = abs(difference_1 - difference_3)/slope

@@ -118,14 +118,14 @@ reference current after calibration. The idle bench catches it (cal_current_afte
 uA against 5 at ff_hot in a run of the faulted copy of commit 08a1709.
 
 The controller's rows run once, since no analog corner bears on them. Its self-checking
-testbench (benches/ctrl_logic_tb.sv, in Icarus) runs 1000 searches from random path leads of
--6 to +37 LSB with a fixed seed, a quarter of them each with a reset, an enable drop or a coarse
-change landing at a random phase, around a model of the comparator whose decision reaches the
-controller up to 3.5 ns after the strobe. It checks the code held against the nearest code and
-the sequence on every clock, and finds every bit both kept and cleared. The reset test
-(benches/ctrl_reset_tb.sv) drives every input unknown under reset and counts output bits left X
-or Z under reset and for 100 clocks after its release. `make flow` runs the PDK's stock
-OpenROAD flow on the controller with a 2 ns clock and times the routed result with its
+testbench (benches/ctrl_logic_tb.sv, in Icarus) runs 1000 searches with the steered path -6 to
++37 LSB ahead, drawn with a fixed seed, a quarter of them each with a reset, an enable drop or a
+coarse change landing at a random phase, around a model of the comparator whose decision
+reaches the controller up to 3.5 ns after the strobe. It checks the code held against the
+nearest code and the sequence on every clock, and finds every bit both kept and cleared. The
+reset test (benches/ctrl_reset_tb.sv) drives every input unknown under reset and counts output
+bits left X or Z under reset and for 100 clocks after its release. `make flow` runs the PDK's
+stock OpenROAD flow on the controller with a 2 ns clock and times the routed result with its
 parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each loaded
 alone, with a 5% derate. Two planted logic faults are caught: hold A's window one clock too
 wide (logic_bench) and the done flop left out of the reset (logic_reset).

@@ -87,11 +87,16 @@ signoff: ctrl extracted
 align: ctrl
 	signoff sim signoff/lo_align.toml align --corner tt
 
-# Full search from reset at every corner
-long: ctrl
-	for corner in tt ss_cold ss_hot ff_hot; do \
-		signoff sim signoff/lo_align.toml align --corner $$corner; \
-	done
+# Full search from reset at every corner, with the reference trim at 01010 so that the decisions
+# alternate, one corner a core; doc/long_runs.rst records the results
+LONG_CORNERS := tt ss_cold ss_hot ff_hot
+
+long: ctrl extracted
+	for corner in $(LONG_CORNERS); do \
+		signoff sim signoff/lo_align.toml align --corner $$corner --at ref_trim=10 \
+			--out build/long/$$corner > build/long_$$corner.log 2>&1 & \
+	done; wait
+	python3 -m lo_align.long build/long
 
 # Each block's shortest bench at the crossings of the specification's ranges that the locked
 # corners leave out (doc/corners.rst)

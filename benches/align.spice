@@ -34,12 +34,18 @@ xload_str lo_str_p lo_str_n mixer_load
 xen enable pin_source t_rise=1n level={vdd_dig}
 xrst reset_n pin_source t_rise=2n level={vdd_dig}
 
-* reference trim 16 (10000), the application's tie
-xr0 r0 tie_source level=0
-xr1 r1 tie_source level=0
-xr2 r2 tie_source level=0
-xr3 r3 tie_source level=0
-xr4 r4 tie_source level={vdd_dig}
+* reference trim, 16 (10000) as the application ties it; make long sets 10 (01010), so that the
+* decisions alternate
+.param ref_trim=16
+.param ref_code={ref_trim}
+.param ref4={floor(ref_code/16)} ref3={floor(ref_code/8)-2*floor(ref_code/16)}
+.param ref2={floor(ref_code/4)-2*floor(ref_code/8)} ref1={floor(ref_code/2)-2*floor(ref_code/4)}
+.param ref0={ref_code-2*floor(ref_code/2)}
+xr0 r0 tie_source level={vdd_dig*ref0}
+xr1 r1 tie_source level={vdd_dig*ref1}
+xr2 r2 tie_source level={vdd_dig*ref2}
+xr3 r3 tie_source level={vdd_dig*ref3}
+xr4 r4 tie_source level={vdd_dig*ref4}
 
 * band code for 49.5 GHz
 .include benches/band_49g5.spice

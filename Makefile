@@ -87,16 +87,20 @@ signoff: ctrl extracted
 align: ctrl
 	signoff sim signoff/lo_align.toml align --corner tt
 
-# Full search from reset at every corner, with the reference trim at 01010 so that the decisions
-# alternate, one corner a core; doc/long_runs.rst records the results
+# Full search from reset at every corner, one corner a core, with the reference trim at 01010 so
+# that the decisions alternate. A corner whose run fails fails the target.
 LONG_CORNERS := tt ss_cold ss_hot ff_hot
 
 long: ctrl extracted
+	@mkdir -p build/long
+	@status=0; pids=""; \
 	for corner in $(LONG_CORNERS); do \
 		signoff sim signoff/lo_align.toml align --corner $$corner --at ref_trim=10 \
-			--out build/long/$$corner > build/long_$$corner.log 2>&1 & \
-	done; wait
-	python3 -m lo_align.long build/long
+			--out build/long/$$corner > build/long/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(LONG_CORNERS); do echo "== $$corner"; cat build/long/$$corner.log; done; \
+	exit $$status
 
 # Each block's shortest bench at the crossings of the specification's ranges that the locked
 # corners leave out (doc/corners.rst)

@@ -34,8 +34,8 @@ xload_str lo_str_p lo_str_n mixer_load
 xen enable pin_source t_rise=1n level={vdd_dig}
 xrst reset_n pin_source t_rise=2n level={vdd_dig}
 
-* reference trim, 16 (10000) as the application ties it; make long sets 10 (01010), so that the
-* decisions alternate
+* reference trim, 16 (10000) as the application ties it, and 10 (01010) in make long
+* signoff sets a parameter only where the deck writes it as {ref_trim}, so it is copied first.
 .param ref_trim=16
 .param ref_code={ref_trim}
 .param ref4={floor(ref_code/16)} ref3={floor(ref_code/8)-2*floor(ref_code/16)}

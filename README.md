@@ -185,10 +185,12 @@ corners of doc/corners.rst.
 
 ## Full search at every corner
 
-The align bench at each corner (`make long`), with ref_trim tied to 10000 as in the
-application, both paths on transistors, the core extracted and the controller co-simulated.
-These runs were made on the tree of commit 08a1709 with `.option minbreak=1e-14` added to the
-deck, each alone on one thread of a loaded machine; ff_hot gave the same figures without it.
+`make long` runs the align bench at each corner, one corner a core, with ref_trim at 01010 so
+that the decisions alternate, both paths on transistors, the core extracted and the controller
+co-simulated. No run at 01010 is recorded yet. The table below is from the earlier runs at
+ref_trim 10000, the application's tie, made on the tree of commit 08a1709 with
+`.option minbreak=1e-14` added to the deck, each alone on one thread of a loaded machine. ff_hot
+gave the same figures without it.
 
 | corner | band code | code held | error after done | power | wall time |
 |---|---|---|---|---|---|
